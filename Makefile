@@ -1,0 +1,56 @@
+PYTHON ?= python3
+VENV ?= .venv
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS = lc_pair lc_mirror_1to10 lc_ring_p lc_ring_n
+CONFIGS = primitives channel sensor_bias
+
+# python sources of each cell, so that a change rebuilds only the cells it touches
+COMMON = launchcells/__init__.py launchcells/__main__.py launchcells/cells.py launchcells/magic.py launchcells/netlist.py
+SOURCES_lc_ring_p = launchcells/rings.py
+SOURCES_lc_ring_n = launchcells/rings.py
+SOURCES_lc_mirror_1to10 = launchcells/rings.py launchcells/rows.py launchcells/mirror.py
+SOURCES_lc_pair = launchcells/rings.py launchcells/rows.py launchcells/pair.py
+
+.PHONY: all test unit deviceless signoff $(CELLS)
+.SECONDARY:
+.SECONDEXPANSION:
+
+all: $(CELLS)
+
+$(CELLS): %: build/gds/%.gds netlists/%.spice
+
+build/tcl/%.tcl: $(COMMON) $$(SOURCES_$$*)
+	$(PYTHON) -m launchcells tcl $* $@ build/gds/$*.gds
+
+# Magic reports a bad layer or a clamped device size only in its log, so the log is searched too.
+build/gds/%.gds: build/tcl/%.tcl
+	@mkdir -p build/gds build/log
+	rm -f $@
+	$(MAGIC) $< > build/log/$*.magic.log 2>&1 </dev/null || { tail -20 build/log/$*.magic.log; exit 1; }
+	@! grep -E "Unrecognized layer|must be >=|^Error" build/log/$*.magic.log
+	@test -s $@
+
+netlists/%.spice: $(COMMON) $$(SOURCES_$$*)
+	$(PYTHON) -m launchcells netlist $* $@
+
+$(VENV)/bin/pytest: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+unit: $(VENV)/bin/pytest
+	$(VENV)/bin/python -m pytest -q tests
+
+# signoff's lvs refuses a cell without devices, so the rings are held to their one net here
+deviceless: build/gds/lc_ring_p.gds build/gds/lc_ring_n.gds
+	$(PYTHON) -m launchcells.deviceless build/gds/lc_ring_p.gds lc_ring_p SUB
+	$(PYTHON) -m launchcells.deviceless build/gds/lc_ring_n.gds lc_ring_n WELL
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
+
+test: all
+	@status=0; $(MAKE) unit || status=1; $(MAKE) deviceless || status=1; $(MAKE) signoff || status=1; exit $$status

@@ -1,0 +1,57 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .magic import LayoutError, device
+
+KIT_PREFIX = "sky130_fd_pr__"
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+@dataclass
+class Element:
+    name: str
+    model: str
+    nets: tuple
+    params: dict
+
+    def line(self):
+        words = [f"X{self.name}", *self.nets, self.model]
+        words += [f"{key}={number(value)}" for key, value in self.params.items()]
+        return " ".join(words)
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: tuple
+    elements: list = field(default_factory=list)
+
+    def mosfet(self, name, device_name, drain, gate, source, body, w, l, nf=1):
+        """One device of nf fingers, each w wide; the model takes the total width."""
+        if device(device_name).kind != "mosfet":
+            raise LayoutError(f"{device_name} is not a transistor")
+        self.elements.append(Element(name, KIT_PREFIX + device_name, (drain, gate, source, body),
+                                     {"W": w * nf, "L": l, "nf": nf, "m": 1}))
+
+    def resistor(self, name, device_name, first, second, body, l):
+        if device(device_name).kind != "resistor":
+            raise LayoutError(f"{device_name} is not a resistor")
+        self.elements.append(Element(name, KIT_PREFIX + device_name, (first, second, body), {"L": l, "mult": 1}))
+
+    def spice(self):
+        used = sorted({net for one in self.elements for net in one.nets})
+        missing = [port for port in self.ports if port not in used] if self.elements else []
+        if missing:
+            raise LayoutError(f"{self.name}: ports {', '.join(missing)} connect to nothing")
+        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
+        lines += [one.line() for one in self.elements]
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+    def write(self, path, generator):
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        Path(path).write_text(f"* {self.name}: written by {generator} from the cell's sizes; do not edit\n"
+                              + self.spice())

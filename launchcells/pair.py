@@ -1,0 +1,120 @@
+from dataclasses import dataclass
+
+from .magic import Box, Cell, LayoutError, device
+from .netlist import Subckt
+from .rings import RING_CLEARANCE, draw_ring
+from .rows import BUS_SPACING, bus, drop, place_row, stack_buses, stub
+
+RISER = 600
+RISER_PITCH = 1000
+
+
+@dataclass(frozen=True)
+class PairSizes:
+    device: str = "pfet_01v8"
+    w: float = 7.5
+    l: float = 0.15
+    nf: int = 4
+    resistor: str = "res_high_po_2p85"
+    resistor_l: float = 7.52
+
+    rows = (("D", "A", "B", "B", "A", "D"), ("D", "B", "A", "A", "B", "D"))
+
+
+PAIR_PORTS = ("GA", "GB", "SA", "SB", "DA", "DB", "WELL")
+PAIR_BUS = 500
+# metal3 risers from left to right; SA is last so that nothing crosses its way down to R_D
+RISERS = ("GA", "GB", "DA", "DB", "SB", "SA")
+
+
+def pair_layout(sizes=PairSizes(), cache=None):
+    if device(sizes.device).kind != "mosfet" or not sizes.device.startswith("pfet"):
+        raise LayoutError(f"the pair needs a p-channel transistor, not {sizes.device}")
+    if device(sizes.resistor).kind != "resistor":
+        raise LayoutError(f"R_D must be a resistor, not {sizes.resistor}")
+    cell = Cell("lc_pair", **({"cache": cache} if cache else {}))
+
+    # two rows, the lower one first
+    lower = place_row(cell, "b", sizes.rows[1], sizes.device, sizes.w, sizes.l, sizes.nf, 0, 0)
+    base = lower[0].frame.y1 - lower[0].instance.y
+    upper = place_row(cell, "t", sizes.rows[0], sizes.device, sizes.w, sizes.l, sizes.nf, 0,
+                      lower[0].frame.y2 + 600 - base)
+    right = max(unit.frame.x2 for unit in lower + upper) + 1000
+    riser_x = {net: right + RISER_PITCH * index + RISER // 2 for index, net in enumerate(RISERS)}
+    ends = {net: x + 250 for net, x in riser_x.items()}
+    lines = {net: [] for net in RISERS}
+
+    # sources and drains
+    for units in (lower, upper):
+        active = [unit for unit in units if unit.role != "D"]
+        stripe = active[0].stripes[0]
+        rows = stack_buses(stripe.y2 - 300, ("SA", "DA", "DB", "SB"), (PAIR_BUS,) * 4, stripe.y1 + 300)
+        row_lines = {net: bus(cell, y, PAIR_BUS, active[0].frame.x1, ends[net]) for net, y in rows.items()}
+        for unit in active:
+            for source in unit.sources:
+                drop(cell, source, row_lines["S" + unit.role])
+            for drain in unit.drains:
+                drop(cell, drain, row_lines["D" + unit.role])
+        for net, line in row_lines.items():
+            lines[net].append(line)
+
+    # gates: the upper row's buses above it, the lower row's below it
+    for units, sign in ((upper, 1), (lower, -1)):
+        active = [unit for unit in units if unit.role != "D"]
+        edge = max(u.frame.y2 for u in units) if sign > 0 else min(u.frame.y1 for u in units)
+        near = edge + sign * (600 + PAIR_BUS // 2)
+        far = near + sign * (PAIR_BUS + BUS_SPACING)
+        row_lines = {"GB": bus(cell, near, PAIR_BUS, active[0].frame.x1, ends["GB"]),
+                     "GA": bus(cell, far, PAIR_BUS, active[0].frame.x1, ends["GA"])}
+        for unit in active:
+            stub(cell, unit.top if sign > 0 else unit.bottom, row_lines["G" + unit.role])
+        for net, line in row_lines.items():
+            lines[net].append(line)
+
+    # R_D below everything, its upper end under the SA riser
+    resistor = cell.geometry(sizes.resistor, l=sizes.resistor_l)
+    upper_end = resistor.terminals["ends"][1]
+    floor = cell.extent().y1 - 1500
+    rd = cell.place("rd", sizes.resistor, riser_x["SA"] - upper_end.cx, floor - resistor.box.height, l=sizes.resistor_l)
+    low_end, high_end = rd.terminals("ends")
+    cell.via("via1", high_end.cx, high_end.cy)
+    cell.via("via2", high_end.cx, high_end.cy)
+    lines["SA"].append(Box.centred(high_end.cx, high_end.cy, 370, 370))
+    cell.via("via1", low_end.cx, low_end.cy)
+    link = bus(cell, low_end.cy, PAIR_BUS, riser_x["SB"] - 250, low_end.cx + 160)
+    lines["SB"].append(link)
+
+    # risers
+    risers = {}
+    for net, x in riser_x.items():
+        ys = [line.cy for line in lines[net]]
+        for line in lines[net]:
+            if line.x1 < x < line.x2 and (net, line) != ("SA", lines["SA"][-1]):
+                cell.via("via2", x, line.cy)
+        risers[net] = cell.paint("m3", Box(x - RISER // 2, min(ys) - 250, x - RISER // 2 + RISER, max(ys) + 250))
+
+    # ring, tied to the dummies
+    inner = cell.extent().grown(RING_CLEARANCE)
+    sides = draw_ring(cell, inner, "n")
+    # one block for each side's two dummies, because two blocks with a gap leave a narrow notch by the ring
+    for low, high, x in ((lower[0], upper[0], inner.x1), (lower[-1], upper[-1], inner.x2)):
+        cell.paint("m1", Box(min(x, low.frame.x1), low.frame.y1, max(x, low.frame.x2), high.frame.y2))
+
+    for net, riser in risers.items():
+        cell.port(net, "m3", Box(riser.x1, riser.y2 - 500, riser.x2, riser.y2))
+    cell.port("WELL", "m1", sides[1])
+    return cell
+
+
+def pair_schematic(sizes=PairSizes()):
+    circuit = Subckt("lc_pair", PAIR_PORTS)
+    counts = {}
+    for role in sizes.rows[0] + sizes.rows[1]:
+        counts[role] = counts.get(role, 0) + 1
+        if role == "D":
+            nets = ("WELL",) * 3
+        else:
+            nets = (f"D{role}", f"G{role}", f"S{role}")
+        circuit.mosfet(f"m{role}{counts[role]}", sizes.device, *nets, "WELL", sizes.w, sizes.l, sizes.nf)
+    circuit.resistor("rd", sizes.resistor, "SA", "SB", "WELL", sizes.resistor_l)
+    return circuit

@@ -1,0 +1,57 @@
+from dataclasses import dataclass
+
+from .magic import Box, Cell, LayoutError
+from .netlist import Subckt
+
+TAP_BAND = 600
+CONTACT_INSET = 150
+WELL_OVERLAP = 200
+RING_CLEARANCE = 1000
+
+
+def band(inner, near, far):
+    """The four sides of the band between inner grown by near and by far."""
+    a, b = inner.grown(near), inner.grown(far)
+    return [Box(b.x1, b.y1, b.x2, a.y1), Box(b.x1, a.y2, b.x2, b.y2),
+            Box(b.x1, a.y1, a.x1, a.y2), Box(a.x2, a.y1, b.x2, a.y2)]
+
+
+def draw_ring(cell, inner, kind, thick=False):
+    """A closed tap ring of tap, contacts, local interconnect and metal1 just outside inner; its metal1 sides."""
+    if kind not in ("p", "n"):
+        raise LayoutError(f"ring kind '{kind}' is neither p nor n")
+    prefix = "mv" if thick else ""
+    tap, contact = f"{prefix}{kind}tap", f"{prefix}{kind}tapc"
+    sides = band(inner, 0, TAP_BAND)
+    for side in sides:
+        for layer in (tap, "li", "m1"):
+            cell.paint(layer, side)
+    for side in band(inner, CONTACT_INSET, TAP_BAND - CONTACT_INSET):
+        cell.paint(contact, side)
+        cell.paint("mcon", side)
+    if kind == "n":
+        cell.paint("nwell", inner.grown(TAP_BAND + WELL_OVERLAP))
+    return sides
+
+
+@dataclass(frozen=True)
+class RingSizes:
+    width: float = 10.0
+    height: float = 10.0
+
+
+def ring_layout(kind, sizes, cache=None):
+    name = f"lc_ring_{kind}"
+    cell = Cell(name, **({"cache": cache} if cache else {}))
+    if sizes.width <= 0 or sizes.height <= 0:
+        raise LayoutError(f"{name}: the enclosed box must have a positive size")
+    sides = draw_ring(cell, Box.um(0, 0, sizes.width, sizes.height), kind)
+    cell.port(RING_PORTS[kind], "m1", sides[1])
+    return cell
+
+
+def ring_schematic(kind, sizes):
+    return Subckt(f"lc_ring_{kind}", (RING_PORTS[kind],))
+
+
+RING_PORTS = {"p": "SUB", "n": "WELL"}

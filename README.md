@@ -1,0 +1,49 @@
+# launchcells
+
+launchcells is a Python library of SKY130 layout primitives and the single-ended-to-differential ADC driver channel that is built from them. The channel drives a fully differential ADC from a CMOS image sensor and sits on a shuttle die beside the user's own logic, in place of a board-level op-amp driver.
+
+Each cell is a Python function of its sizes. It returns a placed layout, which launchcells/magic.py writes as a Magic Tcl script that calls Magic's sky130 device generators and paints the wiring, rings and port labels. Magic writes the GDS. The SPICE subcircuit of every cell is written from the same sizes, never from the layout, and the two meet only in LVS.
+
+## Cells
+
+| Cell | Contents | Ports |
+| --- | --- | --- |
+| lc_pair | two pfet_01v8 followers in a common-centroid ABBA arrangement over two rows, dummies at both row ends, the degeneration resistor R_D (res_high_po) between the sources, in a closed n-well tap ring | GA, GB, SA, SB, DA, DB, WELL |
+| lc_mirror_1to10 | one input and ten output long-L units with the input in the middle, dummies at both ends, in a closed p+ tap ring | IN, OUT, VSS |
+| lc_ring_p | closed p+ tap ring around a given box | SUB |
+| lc_ring_n | closed n-well tap ring around a given box | WELL |
+
+The resistor and MiM arrays, the channel, the sensor-bias sink and the level shifter are not built yet. signoff/pending lists every part of the specification that is not built or not met.
+
+## Tools
+
+| Tool | Use |
+| --- | --- |
+| Magic 8.3 | device generators, layout, GDS, extraction |
+| Netgen | LVS, called by `signoff` |
+| ngspice | benches |
+| KLayout | DRC, called by `signoff` |
+| `signoff` | the project's sign-off |
+| Python 3.11 or newer | the library; `make test` makes a virtual environment in .venv with numpy, scipy, klayout and pytest |
+
+The sky130A PDK must lie under `PDK_ROOT` (default /opt/pdk).
+
+A configuration is signed off only where the last line of `signoff run signoff/NAME.toml` is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is on signoff/pending, which is not a sign-off.
+
+## Fresh machine
+
+    make
+    make test
+
+`make` builds every layout into build/gds and every netlist into netlists. `make test` runs the unit tests, the own checks and `signoff run` on each configuration in signoff/, whole, and fails when any of them fails. .ci/run installs what is missing, runs both commands with the time of each step and prints signoff/pending.
+
+## Repository
+
+| Folder | Contents |
+| --- | --- |
+| launchcells/ | Tcl writer, primitives, netlist writer, own checks |
+| netlists/ | SPICE subcircuits, written by `python -m launchcells netlist` |
+| benches/ | ngspice benches |
+| signoff/ | configurations, copies of the locked limits, the pending list |
+| doc/ | design review table |
+| tests/ | pytest tests, own inputs in tests/cases, outside files in tests/fixtures, fault patches in tests/faults |
