@@ -29,7 +29,9 @@ def nm(value):
 
 
 def um(value):
-    return f"{value / 1000:g}"
+    """Integer nanometres as an exact decimal in micrometres."""
+    whole, part = divmod(abs(value), 1000)
+    return f"{'-' if value < 0 else ''}{whole}.{part:03d}".rstrip("0").rstrip(".")
 
 
 @dataclass(frozen=True)
