@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS = lc_pair lc_mirror_1to10 lc_ring_p lc_ring_n
+CELLS = lc_pair lc_mirror_1to10 lc_res_array lc_mim_array lc_ring_p lc_ring_n
 CONFIGS = primitives channel sensor_bias
 
 # python sources of each cell, so that a change rebuilds only the cells it touches
@@ -13,6 +13,8 @@ SOURCES_lc_ring_p = launchcells/rings.py
 SOURCES_lc_ring_n = launchcells/rings.py
 SOURCES_lc_mirror_1to10 = launchcells/rings.py launchcells/rows.py launchcells/mirror.py
 SOURCES_lc_pair = launchcells/rings.py launchcells/rows.py launchcells/pair.py
+SOURCES_lc_res_array = launchcells/rings.py launchcells/res_array.py
+SOURCES_lc_mim_array = launchcells/rings.py launchcells/mim_array.py
 
 .PHONY: all test unit deviceless signoff $(CELLS)
 .SECONDARY:

@@ -1,4 +1,4 @@
-from . import mirror, pair, rings
+from . import mim_array, mirror, pair, res_array, rings
 from .magic import LayoutError
 
 LAYOUTS = {
@@ -6,6 +6,8 @@ LAYOUTS = {
     "lc_mirror_1to10": lambda cache: mirror.mirror_layout(mirror.MirrorSizes(), cache),
     "lc_ring_p": lambda cache: rings.ring_layout("p", rings.RingSizes(), cache),
     "lc_ring_n": lambda cache: rings.ring_layout("n", rings.RingSizes(), cache),
+    "lc_res_array": lambda cache: res_array.res_array_layout(res_array.ResArraySizes(), cache),
+    "lc_mim_array": lambda cache: mim_array.mim_array_layout(mim_array.MimArraySizes(), cache),
 }
 
 SCHEMATICS = {
@@ -13,6 +15,8 @@ SCHEMATICS = {
     "lc_mirror_1to10": lambda: mirror.mirror_schematic(mirror.MirrorSizes()),
     "lc_ring_p": lambda: rings.ring_schematic("p", rings.RingSizes()),
     "lc_ring_n": lambda: rings.ring_schematic("n", rings.RingSizes()),
+    "lc_res_array": lambda: res_array.res_array_schematic(res_array.ResArraySizes()),
+    "lc_mim_array": lambda: mim_array.mim_array_schematic(mim_array.MimArraySizes()),
 }
 
 

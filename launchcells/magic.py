@@ -251,9 +251,13 @@ def terminals_of(kind, layers):
         if len(ends) != 2:
             raise LayoutError(f"the generated resistor has {len(ends)} contact ends on metal1, not 2")
         return {"ends": ends}
-    bottom = groups(layers.get("metal3", []))
-    top = groups(box for layer in ("metal4", "mimcapcontact", "mimcc") for box in layers.get(layer, []))
-    return {"bottom": bottom, "top": top}
+    plates = groups(layers.get("metal3", []))
+    metal4 = groups(box for layer in ("metal4", "mimcapcontact", "via3") for box in layers.get(layer, []))
+    top = [g for g in metal4 if any(g.overlaps(c) for c in layers.get("mimcapcontact", []))]
+    strips = [g for g in metal4 if any(g.overlaps(c) for c in layers.get("via3", []))]
+    if len(plates) != 1 or len(top) != 1 or len(strips) != 1:
+        raise LayoutError("the generated capacitor has not one bottom plate, one top contact and one bottom strip")
+    return {"bottom": plates, "top": top, "strip": strips}
 
 
 @dataclass
@@ -368,9 +372,9 @@ MAGIC_TYPES = {
     "nwell": "nwell", "li": "locali", "m1": "metal1", "m2": "metal2", "m3": "metal3", "m4": "metal4",
     "ptap": "psubdiff", "ntap": "nsubdiff", "ptapc": "psubdiffcont", "ntapc": "nsubdiffcont",
     "mvptap": "mvpsubdiff", "mvntap": "mvnsubdiff", "mvptapc": "mvpsubdiffcont", "mvntapc": "mvnsubdiffcont",
-    "mcon": "viali", "via1": "via1", "via2": "via2", "via3": "via3",
+    "m5": "metal5", "mcon": "viali", "via1": "via1", "via2": "via2", "via3": "via3", "via4": "via4",
 }
-PORT_LAYERS = {"m1", "m2", "m3", "m4"}
+PORT_LAYERS = {"m1", "m2", "m3", "m4", "m5"}
 
 # contact sizes and the pads painted under and over them, each (width, height) in nm
 VIAS = {
@@ -378,7 +382,10 @@ VIAS = {
     "via1": ("m1", "m2", (260, 260), (320, 320), (320, 320)),
     "via2": ("m2", "m3", (280, 280), (370, 370), (500, 500)),
     "via3": ("m3", "m4", (320, 320), (500, 500), (500, 500)),
+    "via4": ("m4", "m5", (1180, 1180), (1180, 1180), (1600, 1600)),
 }
+# metal around a contact area on each side, enough for every directional enclosure rule
+CONTACT_MARGIN = 60
 
 
 @dataclass
@@ -444,6 +451,13 @@ class Cell:
         self.paint(below, Box.centred(x, y, *pad_below))
         self.paint(above, Box.centred(x, y, *pad_above))
         return self.paint(kind, Box.centred(x, y, *cut))
+
+    def contact(self, kind, box):
+        """A contact area over box, which Magic fills with an array of cuts, with metal around it on both layers."""
+        below, above = VIAS[kind][:2]
+        self.paint(below, box.grown(CONTACT_MARGIN))
+        self.paint(above, box.grown(CONTACT_MARGIN))
+        return self.paint(kind, box)
 
     def port(self, name, layer, box):
         if layer not in PORT_LAYERS:

@@ -27,6 +27,7 @@ class Element:
 class Subckt:
     name: str
     ports: tuple
+    unconnected: tuple = ()
     elements: list = field(default_factory=list)
 
     def mosfet(self, name, device_name, drain, gate, source, body, w, l, nf=1):
@@ -41,9 +42,16 @@ class Subckt:
             raise LayoutError(f"{device_name} is not a resistor")
         self.elements.append(Element(name, KIT_PREFIX + device_name, (first, second, body), {"L": l, "mult": 1}))
 
+    def capacitor(self, name, device_name, top, bottom, w, l):
+        if device(device_name).kind != "capacitor":
+            raise LayoutError(f"{device_name} is not a capacitor")
+        self.elements.append(Element(name, KIT_PREFIX + device_name, (top, bottom), {"W": w, "L": l, "MF": 1}))
+
     def spice(self):
         used = sorted({net for one in self.elements for net in one.nets})
-        missing = [port for port in self.ports if port not in used] if self.elements else []
+        missing = [port for port in self.ports if port not in used and port not in self.unconnected]
+        if not self.elements:
+            missing = []
         if missing:
             raise LayoutError(f"{self.name}: ports {', '.join(missing)} connect to nothing")
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]

@@ -71,34 +71,34 @@ def pair_layout(sizes=PairSizes(), cache=None):
         for net, line in row_lines.items():
             lines[net].append(line)
 
-    # R_D below everything, its upper end under the SA riser
+    # R_D right of the risers, its lower end below every bus so that the SB link crosses no other metal2
     resistor = cell.geometry(sizes.resistor, l=sizes.resistor_l)
-    upper_end = resistor.terminals["ends"][1]
-    floor = cell.extent().y1 - 1500
-    rd = cell.place("rd", sizes.resistor, riser_x["SA"] - upper_end.cx, floor - resistor.box.height, l=sizes.resistor_l)
-    low_end, high_end = rd.terminals("ends")
-    cell.via("via1", high_end.cx, high_end.cy)
-    cell.via("via2", high_end.cx, high_end.cy)
-    lines["SA"].append(Box.centred(high_end.cx, high_end.cy, 370, 370))
-    cell.via("via1", low_end.cx, low_end.cy)
-    link = bus(cell, low_end.cy, PAIR_BUS, riser_x["SB"] - 250, low_end.cx + 160)
-    lines["SB"].append(link)
+    lowest = cell.extent().y1
+    low_cy = lowest - BUS_SPACING - PAIR_BUS // 2
+    rd = cell.place("rd", sizes.resistor, riser_x["SA"] + RISER // 2 + 1000,
+                    low_cy - resistor.terminals["ends"][0].cy, l=sizes.resistor_l)
+    for net, end in zip(("SB", "SA"), rd.terminals("ends")):
+        cell.via("via1", end.cx, end.cy)
+        lines[net].append(bus(cell, end.cy, PAIR_BUS, riser_x[net] - 250, end.cx + 160))
 
     # risers
     risers = {}
     for net, x in riser_x.items():
         ys = [line.cy for line in lines[net]]
-        for line in lines[net]:
-            if line.x1 < x < line.x2 and (net, line) != ("SA", lines["SA"][-1]):
+        joined = []
+        for line in sorted(lines[net], key=lambda line: line.cy):
+            if not any(line.touches(other) for other in joined):
                 cell.via("via2", x, line.cy)
+                joined.append(line)
         risers[net] = cell.paint("m3", Box(x - RISER // 2, min(ys) - 250, x - RISER // 2 + RISER, max(ys) + 250))
 
-    # ring, tied to the dummies
+    # ring, tied to the dummies: the left pair sideways, the right pair upwards clear of R_D
     inner = cell.extent().grown(RING_CLEARANCE)
     sides = draw_ring(cell, inner, "n")
-    # one block for each side's two dummies, because two blocks with a gap leave a narrow notch by the ring
-    for low, high, x in ((lower[0], upper[0], inner.x1), (lower[-1], upper[-1], inner.x2)):
-        cell.paint("m1", Box(min(x, low.frame.x1), low.frame.y1, max(x, low.frame.x2), high.frame.y2))
+    low, high = lower[0], upper[0]
+    cell.paint("m1", Box(inner.x1, low.frame.y1, low.frame.x2, high.frame.y2))
+    low, high = lower[-1], upper[-1]
+    cell.paint("m1", Box(low.frame.x1, low.frame.y1, low.frame.x2, inner.y2))
 
     for net, riser in risers.items():
         cell.port(net, "m3", Box(riser.x1, riser.y2 - 500, riser.x2, riser.y2))

@@ -1,0 +1,108 @@
+from dataclasses import dataclass
+
+from .magic import Box, Cell, LayoutError, bounding
+from .netlist import Subckt
+from .rings import RING_CLEARANCE, draw_ring
+
+UNIT_GAP = 1000
+TRACK = 1600
+TRACK_OFFSET = 1600
+SPINE = 2000
+
+
+@dataclass(frozen=True)
+class MimArraySizes:
+    w: float = 6.0
+    l: float = 6.0
+    rows: int = 3
+    columns: int = 4
+    a_units: int = 4
+
+    @property
+    def b_units(self):
+        return self.rows * self.columns - self.a_units
+
+
+PORTS = ("TA", "TB", "BOT", "SUB")
+
+
+def pattern(sizes):
+    """Roles A and B over the core, point-symmetric about its centre so that both centroids lie there."""
+    rows, columns, a_units = sizes.rows, sizes.columns, sizes.a_units
+    if rows < 1 or columns < 1 or not 0 < a_units < rows * columns:
+        raise LayoutError(f"a {rows} x {columns} core cannot hold {a_units} A units and at least one B unit")
+    cells = [(r, c) for r in range(rows) for c in range(columns)]
+    pairs = sorted({tuple(sorted([(r, c), (rows - 1 - r, columns - 1 - c)])) for r, c in cells})
+    lone = [pair[0] for pair in pairs if pair[0] == pair[1]]
+    paired = [pair for pair in pairs if pair[0] != pair[1]]
+    if a_units % 2 and not lone:
+        raise LayoutError(f"{a_units} A units cannot be placed point-symmetrically in a {rows} x {columns} core")
+
+    # the centre unit, where there is one, takes the odd unit; the pairs are shared out evenly
+    roles = {lone[0]: "A" if a_units % 2 else "B"} if lone else {}
+    wanted = a_units // 2
+    chosen = {int((k + 0.5) * len(paired) / wanted) for k in range(wanted)}
+    for index, pair in enumerate(paired):
+        for place in pair:
+            roles[place] = "A" if index in chosen else "B"
+    return [[roles[(r, c)] for c in range(columns)] for r in range(rows)]
+
+
+def mim_array_layout(sizes=MimArraySizes(), cache=None):
+    roles = pattern(sizes)
+    cell = Cell("lc_mim_array", **({"cache": cache} if cache else {}))
+    geometry = cell.geometry("cap_mim_m3_1", w=sizes.w, l=sizes.l)
+    pitch_x, pitch_y = geometry.box.width + UNIT_GAP, geometry.box.height + UNIT_GAP
+
+    # core with a ring of dummy units around it
+    units = {}
+    for r in range(sizes.rows + 2):
+        for c in range(sizes.columns + 2):
+            inside = 0 < r <= sizes.rows and 0 < c <= sizes.columns
+            role = roles[r - 1][c - 1] if inside else "D"
+            units[r, c] = (role, cell.place(f"c{role}_{r}_{c}", "cap_mim_m3_1", c * pitch_x, r * pitch_y,
+                                            w=sizes.w, l=sizes.l))
+
+    # one bottom plate under every unit; the dummies' top plates are bridged to it
+    plate = cell.paint("m3", bounding(instance.terminals("bottom")[0] for _role, instance in units.values()))
+    for role, instance in units.values():
+        if role == "D":
+            top, strip = instance.terminals("top")[0], instance.terminals("strip")[0]
+            cell.paint("m4", Box(top.x1, top.y1, strip.x2, top.y2))
+
+    # top plates: an A and a B track on metal5 over each core row
+    left, right = plate.x1 - TRACK - 400 - SPINE, plate.x2 + TRACK + 400 + SPINE
+    tracks = {"A": [], "B": []}
+    for r in range(1, sizes.rows + 1):
+        middle = units[r, 1][1].terminals("top")[0].cy
+        for net, y, x1, x2 in (("A", middle + TRACK_OFFSET, left, plate.x2),
+                               ("B", middle - TRACK_OFFSET, plate.x1, right)):
+            tracks[net].append(cell.paint("m5", Box(x1, y - TRACK // 2, x2, y + TRACK // 2)))
+        for c in range(1, sizes.columns + 1):
+            role, instance = units[r, c]
+            top = instance.terminals("top")[0]
+            cell.via("via4", top.cx, middle + (TRACK_OFFSET if role == "A" else -TRACK_OFFSET))
+    spines = {"A": cell.paint("m5", Box(left, tracks["A"][0].y1, left + SPINE, tracks["A"][-1].y2)),
+              "B": cell.paint("m5", Box(right - SPINE, tracks["B"][0].y1, right, tracks["B"][-1].y2))}
+
+    inner = cell.extent().grown(RING_CLEARANCE)
+    sides = draw_ring(cell, inner, "p")
+    cell.port("TA", "m5", spines["A"])
+    cell.port("TB", "m5", spines["B"])
+    cell.port("BOT", "m3", Box(plate.x1, plate.y1, plate.x1 + 1000, plate.y1 + 1000))
+    cell.port("SUB", "m1", sides[1])
+    return cell
+
+
+def mim_array_schematic(sizes=MimArraySizes()):
+    roles = pattern(sizes)
+    circuit = Subckt("lc_mim_array", PORTS, unconnected=("SUB",))
+    counts = {}
+    for r in range(sizes.rows + 2):
+        for c in range(sizes.columns + 2):
+            inside = 0 < r <= sizes.rows and 0 < c <= sizes.columns
+            role = roles[r - 1][c - 1] if inside else "D"
+            counts[role] = counts.get(role, 0) + 1
+            top = {"A": "TA", "B": "TB", "D": "BOT"}[role]
+            circuit.capacitor(f"c{role}{counts[role]}", "cap_mim_m3_1", top, "BOT", sizes.w, sizes.l)
+    return circuit
