@@ -16,7 +16,7 @@ SOURCES_lc_pair = launchcells/rings.py launchcells/rows.py launchcells/pair.py
 SOURCES_lc_res_array = launchcells/rings.py launchcells/res_array.py
 SOURCES_lc_mim_array = launchcells/rings.py launchcells/mim_array.py
 
-.PHONY: all test unit deviceless signoff $(CELLS)
+.PHONY: all test unit deviceless density signoff $(CELLS)
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -51,8 +51,18 @@ deviceless: build/gds/lc_ring_p.gds build/gds/lc_ring_n.gds
 	$(PYTHON) -m launchcells.deviceless build/gds/lc_ring_p.gds lc_ring_p SUB
 	$(PYTHON) -m launchcells.deviceless build/gds/lc_ring_n.gds lc_ring_n WELL
 
+# segment currents of the default resistor array at the back-termination's largest current
+build/density/currents.txt: benches/density/res_array.sp netlists/lc_res_array.spice
+	@mkdir -p build/density
+	sed -e "s|@PDK_ROOT@|$(PDK_ROOT)|" -e "s|@ROOT@|$(CURDIR)|" $< > build/density/res_array.sp
+	rm -f $@
+	cd build/density && ngspice -b res_array.sp > ngspice.out 2>&1
+
+density: build/density/currents.txt
+	$(PYTHON) -m launchcells.density netlists/lc_res_array.spice $<
+
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
 test: all
-	@status=0; $(MAKE) unit || status=1; $(MAKE) deviceless || status=1; $(MAKE) signoff || status=1; exit $$status
+	@status=0; $(MAKE) unit || status=1; $(MAKE) deviceless || status=1; $(MAKE) density || status=1; $(MAKE) signoff || status=1; exit $$status
