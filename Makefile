@@ -1,5 +1,6 @@
 PYTHON ?= python3
 VENV ?= .venv
+RINGPYTHON ?= $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
@@ -16,7 +17,7 @@ SOURCES_lc_pair = launchcells/rings.py launchcells/rows.py launchcells/pair.py
 SOURCES_lc_res_array = launchcells/rings.py launchcells/res_array.py
 SOURCES_lc_mim_array = launchcells/rings.py launchcells/mim_array.py
 
-.PHONY: all test unit deviceless density signoff $(CELLS)
+.PHONY: all test unit rings deviceless density signoff $(CELLS)
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -46,6 +47,10 @@ $(VENV)/bin/pytest: pyproject.toml
 unit: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 
+# every guard ring closed, every device inside one
+rings: $(VENV)/bin/pytest $(CELLS:%=build/gds/%.gds)
+	$(RINGPYTHON) -m launchcells.ringcheck $(CELLS:%=build/gds/%.gds)
+
 # signoff's lvs refuses a cell without devices, so the rings are held to their one net here
 deviceless: build/gds/lc_ring_p.gds build/gds/lc_ring_n.gds
 	$(PYTHON) -m launchcells.deviceless build/gds/lc_ring_p.gds lc_ring_p SUB
@@ -65,4 +70,4 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
 test: all
-	@status=0; $(MAKE) unit || status=1; $(MAKE) deviceless || status=1; $(MAKE) density || status=1; $(MAKE) signoff || status=1; exit $$status
+	@status=0; $(MAKE) unit || status=1; $(MAKE) rings || status=1; $(MAKE) deviceless || status=1; $(MAKE) density || status=1; $(MAKE) signoff || status=1; exit $$status
