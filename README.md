@@ -10,10 +10,12 @@ Each cell is a Python function of its sizes. It returns a placed layout, which l
 | --- | --- | --- |
 | lc_pair | two pfet_01v8 followers in a common-centroid ABBA arrangement over two rows, dummies at both row ends, the degeneration resistor R_D (res_high_po) between the sources, in a closed n-well tap ring | GA, GB, SA, SB, DA, DB, WELL |
 | lc_mirror_1to10 | one input and ten output long-L units with the input in the middle, dummies at both ends, in a closed p+ tap ring | IN, OUT, VSS |
+| lc_res_array | res_high_po segments of one width in parallel or in series, dummy segments at both ends, in a closed p+ tap ring | A, B, SUB |
+| lc_mim_array | cap_mim_m3_1 units of two ratioed capacitors in a common-centroid core, a ring of dummy units, in a closed p+ tap ring | TA, TB, BOT, SUB |
 | lc_ring_p | closed p+ tap ring around a given box | SUB |
 | lc_ring_n | closed n-well tap ring around a given box | WELL |
 
-The resistor and MiM arrays, the channel, the sensor-bias sink and the level shifter are not built yet. signoff/pending lists every part of the specification that is not built or not met.
+doc/primitives.rst describes each primitive, its sizes and its characterised figures. The channel, the sensor-bias sink and the level shifter are not built yet. signoff/pending lists every part of the specification that is not built or not met.
 
 ## Tools
 
@@ -37,6 +39,14 @@ A configuration is signed off only where the last line of `signoff run signoff/N
 
 `make` builds every layout into build/gds and every netlist into netlists. `make test` runs the unit tests, the own checks and `signoff run` on each configuration in signoff/, whole, and fails when any of them fails. .ci/run installs what is missing, runs both commands with the time of each step and prints signoff/pending.
 
+The own checks can also be run alone:
+
+| Command | Check |
+| --- | --- |
+| `make rings` | every guard ring is one closed loop of tap, contacts, local interconnect and metal1, and every device lies inside a ring |
+| `make density` | no res_high_po segment of the resistor array carries more than 100 µA per µm of width at 5 mA |
+| `make deviceless` | the ring cells extract to their one port net and no device, where signoff's LVS can't judge them |
+
 ## Repository
 
 | Folder | Contents |
@@ -45,5 +55,5 @@ A configuration is signed off only where the last line of `signoff run signoff/N
 | netlists/ | SPICE subcircuits, written by `python -m launchcells netlist` |
 | benches/ | ngspice benches |
 | signoff/ | configurations, copies of the locked limits, the pending list |
-| doc/ | design review table |
+| doc/ | design review table, primitives |
 | tests/ | pytest tests, own inputs in tests/cases, outside files in tests/fixtures, fault patches in tests/faults |
