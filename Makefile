@@ -67,7 +67,10 @@ density: build/density/currents.txt
 	$(PYTHON) -m launchcells.density netlists/lc_res_array.spice $<
 
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do \
+		start=$$(date +%s); signoff run signoff/$$config.toml || status=1; \
+		echo "signoff $$config: $$(( $$(date +%s) - start )) s"; \
+	done; exit $$status
 
 test: all
 	@status=0; $(MAKE) unit || status=1; $(MAKE) rings || status=1; $(MAKE) deviceless || status=1; $(MAKE) density || status=1; $(MAKE) signoff || status=1; exit $$status

@@ -10,10 +10,11 @@ the testbench or run that covers it. A second table holds three cases from a
 second review of the architecture. The items that the design review of the
 architecture found to be no fault are not listed.
 
-Only the Tcl writer for Magic, the common-centroid degenerated pair, the 1:10
-long-L mirror and the two guard rings are built so far. None of the parts
-that the findings concern exists yet, so no covering testbench or run has
-been run.
+Only the primitives are built so far: the Tcl writer for Magic, the
+common-centroid degenerated pair, the 1:10 long-L mirror, the resistor and
+MiM arrays and the two guard rings, with the ring check and the resistor
+width check. None of the parts that the findings concern exists yet, so no
+covering testbench or run has been run.
 
 
 Findings of the design review
