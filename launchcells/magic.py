@@ -119,7 +119,7 @@ class Device:
     lmin: float
     wmin: float = 0.0
     width: float = 0.0
-    params: tuple = ()
+    largest: float = 0.0
 
     @property
     def model(self):
@@ -134,7 +134,7 @@ DEVICES = {
     "pfet_01v8_lvt": Device("pfet_01v8_lvt", "mosfet", lmin=0.35, wmin=0.42),
     "nfet_g5v0d10v5": Device("nfet_g5v0d10v5", "mosfet", lmin=0.5, wmin=0.42),
     "pfet_g5v0d10v5": Device("pfet_g5v0d10v5", "mosfet", lmin=0.5, wmin=0.42),
-    "cap_mim_m3_1": Device("cap_mim_m3_1", "capacitor", lmin=2.0, wmin=2.0),
+    "cap_mim_m3_1": Device("cap_mim_m3_1", "capacitor", lmin=2.0, wmin=2.0, largest=30.0),
 } | {
     f"res_high_po_{code}": Device(f"res_high_po_{code}", "resistor", lmin=0.5, width=width)
     for code, width in _RESISTOR_WIDTHS.items()
@@ -153,7 +153,6 @@ def device(name):
 def generator_params(name, **sizes):
     """The generator's parameters for one device, after the kit's minimum sizes are enforced."""
     kind = device(name)
-    params = {}
     if kind.kind == "mosfet":
         allowed = {"w", "l", "nf"}
         w, l, nf = sizes.get("w"), sizes.get("l"), sizes.get("nf", 1)
@@ -182,6 +181,9 @@ def generator_params(name, **sizes):
         for key, value, least in (("w", w, kind.wmin), ("l", l, kind.lmin)):
             if value < least - 1e-9:
                 raise LayoutError(f"{name}: {key} = {value} um is below the kit minimum of {least} um")
+            # the generator would clamp a larger size without a word
+            if value > kind.largest + 1e-9:
+                raise LayoutError(f"{name}: {key} = {value} um is above the generator's largest of {kind.largest} um")
         params = {"w": um(nm(w)), "l": um(nm(l))}
     unknown = set(sizes) - allowed
     if unknown:

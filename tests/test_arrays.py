@@ -1,6 +1,6 @@
 import pytest
 
-from launchcells.magic import LayoutError
+from launchcells.magic import LayoutError, generator_params
 from launchcells.mim_array import MimArraySizes, mim_array_schematic, pattern
 from launchcells.netlist import Subckt
 from launchcells.res_array import ResArraySizes, res_array_schematic
@@ -89,3 +89,9 @@ def test_only_a_named_port_may_stay_unconnected():
     circuit.capacitor("c1", "cap_mim_m3_1", "TA", "BOT", 2, 2)
     with pytest.raises(LayoutError, match="SUB connect to nothing"):
         circuit.spice()
+
+
+def test_mim_unit_above_the_generators_largest_is_refused():
+    with pytest.raises(LayoutError, match="above the generator's largest"):
+        generator_params("cap_mim_m3_1", w=30.005, l=6)
+    assert generator_params("cap_mim_m3_1", w=30, l=6)["w"] == "30"
