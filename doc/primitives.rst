@@ -124,7 +124,8 @@ is tied to the input's drain beyond the row. The sources and the ring are VSS.
      - Meaning
    * - device
      - nfet_01v8
-     - unit transistor; nfet_g5v0d10v5 draws a thick-oxide mirror with a thick-oxide tap ring
+     - unit transistor; nfet_g5v0d10v5 draws a thick-oxide mirror with a thick-oxide tap ring, which
+       is not in the sign-off configuration
    * - w, l, nf
      - 5, 2, 2
      - finger width, length and fingers of one unit
@@ -190,7 +191,8 @@ segment ends carry arrays of via1 cuts. The defaults suit the 50 Ω back-termina
      - dummy segments at each end
 
 The res_array bench gives 50.04 Ω at tt, 58.47 Ω at ss_hot and 41.79 Ω at ff_cold between A and B.
-The kit's sheet and end resistance give 48.9 Ω at tt.
+The sheet resistance of 319.8 Ω per square and the end resistance of 194.82 Ω·µm at each end, the
+values that Magic's sky130 resistor generator uses, give 489 Ω for one segment and 48.9 Ω for ten.
 
 ``make density`` drives 5 mA, the largest current of the back-termination, through the default
 array on its schematic at tt and holds each segment to 100 µA per µm of width. Each segment carries
@@ -250,8 +252,9 @@ tied to BOT.
      - 4
      - units of A; the rest of the core is B
 
-The mim_array bench gives 341.5 fF for A and 662.7 fF for B at tt, a ratio of 1.940. The kit's area
-and perimeter capacitance give 306 fF and 613 fF for the units alone. The difference is the metal5
+The mim_array bench gives 341.5 fF for A and 662.7 fF for B at tt, a ratio of 1.940. The area
+capacitance of 2 fF/µm² and the perimeter capacitance of 0.19 fF/µm, the values that Magic's sky130
+capacitor generator uses, give 76.6 fF for one unit, so 306 fF and 613 fF for the units alone. The difference is the metal5
 tracks and spines, which add about the same to each capacitor and so pull the ratio below 2.
 
 Guard rings
