@@ -44,7 +44,7 @@ $(VENV)/bin/pytest: pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-unit: $(VENV)/bin/pytest
+unit: all $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 
 # every guard ring closed, every device inside one

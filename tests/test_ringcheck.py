@@ -3,9 +3,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
-
-db = pytest.importorskip("klayout.db")
 
 from launchcells import ringcheck
 from launchcells.magic import run_magic
@@ -313,7 +312,7 @@ def test_widest_corner_that_magic_draws_passes(tmp_path, capsys, monkeypatch):
 
 # built cells
 
-@pytest.mark.skipif(not BUILT.is_dir(), reason="no build/gds: run make first")
+# these read what make built, so make unit runs make first
 @pytest.mark.parametrize("cell", BUILT_CELLS)
 def test_built_cell_passes(capsys, cell):
     status, out = run(capsys, BUILT / f"{cell}.gds")
