@@ -5,17 +5,22 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS = lc_pair lc_mirror_1to10 lc_res_array lc_mim_array lc_ring_p lc_ring_n
+PAIRS = lc_pair lc_pair_grid_short lc_pair_grid_wide lc_pair_one_finger
+MIRRORS = lc_mirror_1to10 lc_mirror_grid lc_mirror_thick
+RES_ARRAYS = lc_res_array lc_res_array_narrow lc_res_array_narrow_dummies lc_res_array_narrow_odd lc_res_array_narrow_series \
+	lc_res_array_single
+MIM_ARRAYS = lc_mim_array lc_mim_array_short lc_mim_array_short_wide lc_mim_array_short_row lc_mim_array_large
+RINGS = lc_ring_p lc_ring_n lc_ring_p_small lc_ring_n_small
+CELLS = $(PAIRS) $(MIRRORS) $(RES_ARRAYS) $(MIM_ARRAYS) $(RINGS)
 CONFIGS = primitives channel sensor_bias
 
 # python sources of each cell, so that a change rebuilds only the cells it touches
 COMMON = launchcells/__init__.py launchcells/__main__.py launchcells/cells.py launchcells/magic.py launchcells/netlist.py
-SOURCES_lc_ring_p = launchcells/rings.py
-SOURCES_lc_ring_n = launchcells/rings.py
-SOURCES_lc_mirror_1to10 = launchcells/rings.py launchcells/rows.py launchcells/mirror.py
-SOURCES_lc_pair = launchcells/rings.py launchcells/rows.py launchcells/pair.py
-SOURCES_lc_res_array = launchcells/rings.py launchcells/res_array.py
-SOURCES_lc_mim_array = launchcells/rings.py launchcells/mim_array.py
+$(foreach cell,$(RINGS),$(eval SOURCES_$(cell) = launchcells/rings.py))
+$(foreach cell,$(MIRRORS),$(eval SOURCES_$(cell) = launchcells/rings.py launchcells/rows.py launchcells/mirror.py))
+$(foreach cell,$(PAIRS),$(eval SOURCES_$(cell) = launchcells/rings.py launchcells/rows.py launchcells/pair.py))
+$(foreach cell,$(RES_ARRAYS),$(eval SOURCES_$(cell) = launchcells/rings.py launchcells/res_array.py))
+$(foreach cell,$(MIM_ARRAYS),$(eval SOURCES_$(cell) = launchcells/rings.py launchcells/mim_array.py))
 
 .PHONY: all test unit rings deviceless density signoff $(CELLS)
 .SECONDARY:
@@ -52,9 +57,11 @@ rings: $(VENV)/bin/pytest $(CELLS:%=build/gds/%.gds)
 	$(RINGPYTHON) -m launchcells.ringcheck $(CELLS:%=build/gds/%.gds)
 
 # signoff's lvs refuses a cell without devices, so the rings are held to their one net here
-deviceless: build/gds/lc_ring_p.gds build/gds/lc_ring_n.gds
+deviceless: $(RINGS:%=build/gds/%.gds)
 	$(PYTHON) -m launchcells.deviceless build/gds/lc_ring_p.gds lc_ring_p SUB
 	$(PYTHON) -m launchcells.deviceless build/gds/lc_ring_n.gds lc_ring_n WELL
+	$(PYTHON) -m launchcells.deviceless build/gds/lc_ring_p_small.gds lc_ring_p_small SUB
+	$(PYTHON) -m launchcells.deviceless build/gds/lc_ring_n_small.gds lc_ring_n_small WELL
 
 # segment currents of the default resistor array at the back-termination's largest current
 build/density/currents.txt: benches/density/res_array.sp netlists/lc_res_array.spice

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from .cells import LAYOUTS, SCHEMATICS, known
+from .cells import CELLS, known
 from .magic import DeviceCache, LayoutError
 
 
@@ -20,9 +20,9 @@ def main(argv=None):
     try:
         name = known(arguments.cell)
         if arguments.step == "tcl":
-            LAYOUTS[name](DeviceCache(arguments.cache)).write(arguments.script, arguments.gds)
+            CELLS[name].build(name, DeviceCache(arguments.cache)).write(arguments.script, arguments.gds)
         else:
-            SCHEMATICS[name]().write(arguments.spice, "python -m launchcells netlist")
+            CELLS[name].netlist(name).write(arguments.spice, "python -m launchcells netlist")
     except LayoutError as error:
         print(f"launchcells: {error}", file=sys.stderr)
         return 1

@@ -1,26 +1,89 @@
+from dataclasses import dataclass
+from functools import partial
+
 from . import mim_array, mirror, pair, res_array, rings
 from .magic import LayoutError
+from .mim_array import MimArraySizes
+from .mirror import MirrorSizes
+from .pair import PairSizes
+from .res_array import ResArraySizes
+from .rings import RingSizes
 
-LAYOUTS = {
-    "lc_pair": lambda cache: pair.pair_layout(pair.PairSizes(), cache),
-    "lc_mirror_1to10": lambda cache: mirror.mirror_layout(mirror.MirrorSizes(), cache),
-    "lc_ring_p": lambda cache: rings.ring_layout("p", rings.RingSizes(), cache),
-    "lc_ring_n": lambda cache: rings.ring_layout("n", rings.RingSizes(), cache),
-    "lc_res_array": lambda cache: res_array.res_array_layout(res_array.ResArraySizes(), cache),
-    "lc_mim_array": lambda cache: mim_array.mim_array_layout(mim_array.MimArraySizes(), cache),
-}
 
-SCHEMATICS = {
-    "lc_pair": lambda: pair.pair_schematic(pair.PairSizes()),
-    "lc_mirror_1to10": lambda: mirror.mirror_schematic(mirror.MirrorSizes()),
-    "lc_ring_p": lambda: rings.ring_schematic("p", rings.RingSizes()),
-    "lc_ring_n": lambda: rings.ring_schematic("n", rings.RingSizes()),
-    "lc_res_array": lambda: res_array.res_array_schematic(res_array.ResArraySizes()),
-    "lc_mim_array": lambda: mim_array.mim_array_schematic(mim_array.MimArraySizes()),
+@dataclass(frozen=True)
+class Primitive:
+    layout: object
+    schematic: object
+    sizes: object
+
+    def build(self, name, cache):
+        return self.layout(self.sizes, cache, name=name)
+
+    def netlist(self, name):
+        return self.schematic(self.sizes, name=name)
+
+
+def pair_cell(sizes):
+    return Primitive(pair.pair_layout, pair.pair_schematic, sizes)
+
+
+def mirror_cell(sizes):
+    return Primitive(mirror.mirror_layout, mirror.mirror_schematic, sizes)
+
+
+def res_array_cell(sizes):
+    return Primitive(res_array.res_array_layout, res_array.res_array_schematic, sizes)
+
+
+def mim_array_cell(sizes):
+    return Primitive(mim_array.mim_array_layout, mim_array.mim_array_schematic, sizes)
+
+
+def ring_cell(kind, sizes):
+    return Primitive(partial(rings.ring_layout, kind), partial(rings.ring_schematic, kind), sizes)
+
+
+CELLS = {
+    "lc_pair": pair_cell(PairSizes()),
+    "lc_mirror_1to10": mirror_cell(MirrorSizes()),
+    "lc_res_array": res_array_cell(ResArraySizes()),
+    "lc_mim_array": mim_array_cell(MimArraySizes()),
+    "lc_ring_p": ring_cell("p", RingSizes()),
+    "lc_ring_n": ring_cell("n", RingSizes()),
+
+    # the sizes that Magic drew for off-grid requests, which are now refused
+    "lc_pair_grid_short": pair_cell(PairSizes(w=4.07, l=0.18, nf=4, resistor="res_high_po_1p41", resistor_l=16.09)),
+    "lc_pair_grid_wide": pair_cell(PairSizes(w=7.08, l=0.31, nf=6, resistor="res_high_po_1p41", resistor_l=4.83)),
+    "lc_mirror_grid": mirror_cell(MirrorSizes(device="nfet_01v8", w=6.45, l=0.19, nf=2)),
+
+    # MiM units near 2.2 um long
+    "lc_mim_array_short": mim_array_cell(MimArraySizes(w=5.11, l=2.14, rows=3, columns=3, a_units=2)),
+    "lc_mim_array_short_wide": mim_array_cell(MimArraySizes(w=11.26, l=2.4, rows=3, columns=5, a_units=14)),
+    "lc_mim_array_short_row": mim_array_cell(MimArraySizes(w=17.41, l=2.18, rows=1, columns=5, a_units=2)),
+
+    # arrays of the narrowest resistor
+    "lc_res_array_narrow": res_array_cell(
+        ResArraySizes(resistor="res_high_po_0p35", l=13.37, count=10, connection="parallel", dummies=0)),
+    "lc_res_array_narrow_dummies": res_array_cell(
+        ResArraySizes(resistor="res_high_po_0p35", l=17.66, count=10, connection="parallel", dummies=2)),
+    "lc_res_array_narrow_odd": res_array_cell(
+        ResArraySizes(resistor="res_high_po_0p35", l=15.85, count=11, connection="parallel", dummies=2)),
+    "lc_res_array_narrow_series": res_array_cell(
+        ResArraySizes(resistor="res_high_po_0p35", l=28.18, count=9, connection="series", dummies=2)),
+
+    # far edges of the accepted ranges
+    "lc_pair_one_finger": pair_cell(
+        PairSizes(w=3.5, l=0.15, nf=1, resistor="res_high_po_0p35", resistor_l=0.51)),
+    "lc_mirror_thick": mirror_cell(MirrorSizes(device="nfet_g5v0d10v5", w=3.4, l=0.5, nf=1)),
+    "lc_res_array_single": res_array_cell(
+        ResArraySizes(resistor="res_high_po_0p35", l=0.51, count=1, connection="series", dummies=0)),
+    "lc_mim_array_large": mim_array_cell(MimArraySizes(w=30, l=30, rows=1, columns=3, a_units=1)),
+    "lc_ring_p_small": ring_cell("p", RingSizes(width=0.27, height=0.52)),
+    "lc_ring_n_small": ring_cell("n", RingSizes(width=0.27, height=0.52)),
 }
 
 
 def known(name):
-    if name not in LAYOUTS:
-        raise LayoutError(f"unknown cell '{name}'; known: {', '.join(sorted(LAYOUTS))}")
+    if name not in CELLS:
+        raise LayoutError(f"unknown cell '{name}'; known: {', '.join(sorted(CELLS))}")
     return name

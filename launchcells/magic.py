@@ -1,5 +1,6 @@
 import hashlib
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -10,6 +11,8 @@ from pathlib import Path
 
 KIT = "sky130"
 GRID_NM = 5
+# the device generators draw about each device's centre, so W and L land on twice the grid
+SIZE_GRID_NM = 10
 # a .mag file counts in lambda (10 nm) unless its magscale line divides that
 LAMBDA_NM = 10
 CACHE_VERSION = 1
@@ -120,6 +123,9 @@ class Device:
     wmin: float = 0.0
     width: float = 0.0
     largest: float = 0.0
+    lmax: float = 0.0
+    wmax: float = 0.0
+    lmin_reason: str = "the kit minimum"
 
     @property
     def model(self):
@@ -128,15 +134,21 @@ class Device:
 
 _RESISTOR_WIDTHS = {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41, "2p85": 2.85, "5p73": 5.73}
 
+# The transistor models are binned on L and on the total width W·nf. The continuous library that the
+# benches load stops at L = 20.2 um, and the kit's ngspice library at a total width of 100 um.
+MODEL_LMAX = 20.2
+MODEL_WMAX = 100.0
+
 DEVICES = {
-    "nfet_01v8": Device("nfet_01v8", "mosfet", lmin=0.15, wmin=0.42),
-    "pfet_01v8": Device("pfet_01v8", "mosfet", lmin=0.15, wmin=0.42),
-    "pfet_01v8_lvt": Device("pfet_01v8_lvt", "mosfet", lmin=0.35, wmin=0.42),
-    "nfet_g5v0d10v5": Device("nfet_g5v0d10v5", "mosfet", lmin=0.5, wmin=0.42),
-    "pfet_g5v0d10v5": Device("pfet_g5v0d10v5", "mosfet", lmin=0.5, wmin=0.42),
+    name: Device(name, "mosfet", lmin=lmin, wmin=0.42, lmax=MODEL_LMAX, wmax=MODEL_WMAX)
+    for name, lmin in (("nfet_01v8", 0.15), ("pfet_01v8", 0.15), ("pfet_01v8_lvt", 0.35),
+                       ("nfet_g5v0d10v5", 0.5), ("pfet_g5v0d10v5", 0.5))
+} | {
     "cap_mim_m3_1": Device("cap_mim_m3_1", "capacitor", lmin=2.0, wmin=2.0, largest=30.0),
 } | {
-    f"res_high_po_{code}": Device(f"res_high_po_{code}", "resistor", lmin=0.5, width=width)
+    # the generator draws the body 0.16 um shorter than l, and P+poly.1a wants at least 0.35 um of body
+    f"res_high_po_{code}": Device(f"res_high_po_{code}", "resistor", lmin=0.51, width=width,
+                                  lmin_reason="the least that is drawn clean of P+poly.1a")
     for code, width in _RESISTOR_WIDTHS.items()
 }
 
@@ -150,8 +162,18 @@ def device(name):
     return DEVICES[name]
 
 
+def on_size_grid(name, key, value):
+    """A device size in um, refused where the generator would draw it snapped to its 0.01 um grid."""
+    scaled = round(float(value) * 1000, 6)
+    if abs(scaled - round(scaled)) > 1e-6 or round(scaled) % SIZE_GRID_NM:
+        drawn = um(SIZE_GRID_NM * math.floor(scaled / SIZE_GRID_NM + 0.5))
+        raise LayoutError(f"{name}: {key} = {value} um is off the generator's {SIZE_GRID_NM / 1000:g} um grid "
+                          f"and would be drawn as {drawn} um")
+    return round(scaled)
+
+
 def generator_params(name, **sizes):
-    """The generator's parameters for one device, after the kit's minimum sizes are enforced."""
+    """The generator's parameters for one device, after the kit's and the models' size limits are enforced."""
     kind = device(name)
     if kind.kind == "mosfet":
         allowed = {"w", "l", "nf"}
@@ -164,15 +186,20 @@ def generator_params(name, **sizes):
             raise LayoutError(f"{name}: w = {w} um is below the kit minimum of {kind.wmin} um")
         if l < kind.lmin - 1e-9:
             raise LayoutError(f"{name}: l = {l} um is below the kit minimum of {kind.lmin} um")
-        params = {"w": um(nm(w)), "l": um(nm(l)), "nf": str(int(nf))}
+        if l > kind.lmax + 1e-9:
+            raise LayoutError(f"{name}: l = {l} um is above the {kind.lmax:g} um that the kit's models cover")
+        if w * nf > kind.wmax + 1e-9:
+            raise LayoutError(f"{name}: the total width w·nf = {w * nf:g} um is above the {kind.wmax:g} um "
+                              "that the kit's models cover")
+        params = {"w": um(on_size_grid(name, "w", w)), "l": um(on_size_grid(name, "l", l)), "nf": str(int(nf))}
     elif kind.kind == "resistor":
         allowed = {"l"}
         l = sizes.get("l")
         if l is None:
             raise LayoutError(f"{name} needs l")
         if l < kind.lmin - 1e-9:
-            raise LayoutError(f"{name}: l = {l} um is below the kit minimum of {kind.lmin} um")
-        params = {"l": um(nm(l))}
+            raise LayoutError(f"{name}: l = {l} um is below {kind.lmin_reason}, {kind.lmin} um")
+        params = {"l": um(on_size_grid(name, "l", l))}
     else:
         allowed = {"w", "l"}
         w, l = sizes.get("w"), sizes.get("l")
@@ -184,7 +211,7 @@ def generator_params(name, **sizes):
             # the generator would clamp a larger size without a word
             if value > kind.largest + 1e-9:
                 raise LayoutError(f"{name}: {key} = {value} um is above the generator's largest of {kind.largest} um")
-        params = {"w": um(nm(w)), "l": um(nm(l))}
+        params = {"w": um(on_size_grid(name, "w", w)), "l": um(on_size_grid(name, "l", l))}
     unknown = set(sizes) - allowed
     if unknown:
         raise LayoutError(f"{name}: unknown size {', '.join(sorted(unknown))}")
@@ -456,7 +483,11 @@ class Cell:
 
     def contact(self, kind, box):
         """A contact area over box, which Magic fills with an array of cuts, with metal around it on both layers."""
-        below, above = VIAS[kind][:2]
+        below, above, cut = VIAS[kind][:3]
+        # Magic paints a contact area too small for one cut without any cut and without a word
+        if box.width < cut[0] or box.height < cut[1]:
+            raise LayoutError(f"{self.name}: a {kind} contact area of {um(box.width)} by {um(box.height)} um "
+                              f"holds no cut of {um(cut[0])} by {um(cut[1])} um")
         self.paint(below, box.grown(CONTACT_MARGIN))
         self.paint(above, box.grown(CONTACT_MARGIN))
         return self.paint(kind, box)

@@ -1,13 +1,17 @@
 from dataclasses import dataclass
 
-from .magic import Box, Cell, LayoutError, bounding
+from .magic import VIAS, Box, Cell, LayoutError, bounding, generator_params
 from .netlist import Subckt
 from .rings import RING_CLEARANCE, draw_ring
 
 UNIT_GAP = 1000
+# metal5 tracks at the least width and spacing (met5.1, met5.2), an A and a B track over each core row
 TRACK = 1600
-TRACK_OFFSET = 1600
+TRACK_SPACING = 1600
+TRACK_OFFSET = (TRACK + TRACK_SPACING) // 2
+ROW_PITCH_LEAST = 2 * (TRACK + TRACK_SPACING)
 SPINE = 2000
+VIA4_PAD = VIAS["via4"][3][0]
 
 
 @dataclass(frozen=True)
@@ -29,6 +33,9 @@ PORTS = ("TA", "TB", "BOT", "SUB")
 def pattern(sizes):
     """Roles A and B over the core, point-symmetric about its centre so that both centroids lie there."""
     rows, columns, a_units = sizes.rows, sizes.columns, sizes.a_units
+    generator_params("cap_mim_m3_1", w=sizes.w, l=sizes.l)
+    if any(int(value) != value for value in (rows, columns, a_units)):
+        raise LayoutError("rows, columns and A units must be whole numbers")
     if rows < 1 or columns < 1 or not 0 < a_units < rows * columns:
         raise LayoutError(f"a {rows} x {columns} core cannot hold {a_units} A units and at least one B unit")
     cells = [(r, c) for r in range(rows) for c in range(columns)]
@@ -48,11 +55,13 @@ def pattern(sizes):
     return [[roles[(r, c)] for c in range(columns)] for r in range(rows)]
 
 
-def mim_array_layout(sizes=MimArraySizes(), cache=None):
+def mim_array_layout(sizes=MimArraySizes(), cache=None, name="lc_mim_array"):
     roles = pattern(sizes)
-    cell = Cell("lc_mim_array", **({"cache": cache} if cache else {}))
+    cell = Cell(name, **({"cache": cache} if cache else {}))
     geometry = cell.geometry("cap_mim_m3_1", w=sizes.w, l=sizes.l)
-    pitch_x, pitch_y = geometry.box.width + UNIT_GAP, geometry.box.height + UNIT_GAP
+    # short units are pitched apart until the tracks of neighbouring rows clear each other
+    pitch_x = geometry.box.width + UNIT_GAP
+    pitch_y = max(geometry.box.height + UNIT_GAP, ROW_PITCH_LEAST)
 
     # core with a ring of dummy units around it
     units = {}
@@ -81,7 +90,10 @@ def mim_array_layout(sizes=MimArraySizes(), cache=None):
         for c in range(1, sizes.columns + 1):
             role, instance = units[r, c]
             top = instance.terminals("top")[0]
-            cell.via("via4", top.cx, middle + (TRACK_OFFSET if role == "A" else -TRACK_OFFSET))
+            y = middle + (TRACK_OFFSET if role == "A" else -TRACK_OFFSET)
+            cell.via("via4", top.cx, y)
+            # the via lies beyond a short unit's top plate, so metal4 reaches out to it
+            cell.paint("m4", Box(top.cx - VIA4_PAD // 2, min(y, top.cy), top.cx + VIA4_PAD // 2, max(y, top.cy)))
     spines = {"A": cell.paint("m5", Box(left, tracks["A"][0].y1, left + SPINE, tracks["A"][-1].y2)),
               "B": cell.paint("m5", Box(right - SPINE, tracks["B"][0].y1, right, tracks["B"][-1].y2))}
 
@@ -94,9 +106,9 @@ def mim_array_layout(sizes=MimArraySizes(), cache=None):
     return cell
 
 
-def mim_array_schematic(sizes=MimArraySizes()):
+def mim_array_schematic(sizes=MimArraySizes(), name="lc_mim_array"):
     roles = pattern(sizes)
-    circuit = Subckt("lc_mim_array", PORTS, unconnected=("SUB",))
+    circuit = Subckt(name, PORTS, unconnected=("SUB",))
     counts = {}
     for r in range(sizes.rows + 2):
         for c in range(sizes.columns + 2):

@@ -1,9 +1,9 @@
 from dataclasses import dataclass
 
-from .magic import Box, Cell, LayoutError, device
+from .magic import Box, Cell, LayoutError, device, generator_params, um
 from .netlist import Subckt
 from .rings import RING_CLEARANCE, draw_ring
-from .rows import bus, drop, place_row, stack_buses, stub
+from .rows import BUS_SPACING, bus, drop, place_row, stack_buses, stub
 
 
 @dataclass(frozen=True)
@@ -23,18 +23,31 @@ class MirrorSizes:
 MIRROR_PORTS = ("IN", "OUT", "VSS")
 WIDE_BUS = 1000
 NARROW_BUS = 400
+STRIPE_MARGIN = 200
+W_LEAST = NARROW_BUS + 2 * WIDE_BUS + 2 * BUS_SPACING + 2 * STRIPE_MARGIN
 
 
-def mirror_layout(sizes=MirrorSizes(), cache=None):
+def check(sizes):
     if device(sizes.device).kind != "mosfet" or not sizes.device.startswith("nfet"):
         raise LayoutError(f"the mirror needs an n-channel transistor, not {sizes.device}")
-    cell = Cell("lc_mirror_1to10", **({"cache": cache} if cache else {}))
+    if int(sizes.outputs) != sizes.outputs or sizes.outputs < 1:
+        raise LayoutError(f"the mirror needs a whole number of output units, at least 1, not {sizes.outputs}")
+    if sizes.w < W_LEAST / 1000 - 1e-9:
+        raise LayoutError(f"the mirror's fingers must be at least {um(W_LEAST)} um wide for the IN, OUT and VSS "
+                          f"buses across them, not {sizes.w} um")
+    generator_params(sizes.device, w=sizes.w, l=sizes.l, nf=sizes.nf)
+
+
+def mirror_layout(sizes=MirrorSizes(), cache=None, name="lc_mirror_1to10"):
+    check(sizes)
+    cell = Cell(name, **({"cache": cache} if cache else {}))
     units = place_row(cell, "m", sizes.roles, sizes.device, sizes.w, sizes.l, sizes.nf, 0, 0)
     active = [unit for unit in units if unit.role != "D"]
     stripe = units[0].stripes[0]
 
     # drains and sources
-    rows = stack_buses(stripe.y2 - 200, ("IN", "OUT", "VSS"), (NARROW_BUS, WIDE_BUS, WIDE_BUS), stripe.y1 + 200)
+    rows = stack_buses(stripe.y2 - STRIPE_MARGIN, ("IN", "OUT", "VSS"), (NARROW_BUS, WIDE_BUS, WIDE_BUS),
+                       stripe.y1 + STRIPE_MARGIN)
     right = units[-1].frame.x2 + 600
     lines = {
         "IN": bus(cell, rows["IN"], NARROW_BUS, active[0].frame.x1, right + NARROW_BUS),
@@ -68,8 +81,9 @@ def mirror_layout(sizes=MirrorSizes(), cache=None):
     return cell
 
 
-def mirror_schematic(sizes=MirrorSizes()):
-    circuit = Subckt("lc_mirror_1to10", MIRROR_PORTS)
+def mirror_schematic(sizes=MirrorSizes(), name="lc_mirror_1to10"):
+    check(sizes)
+    circuit = Subckt(name, MIRROR_PORTS)
     counts = {}
     for role in sizes.roles:
         counts[role] = counts.get(role, 0) + 1

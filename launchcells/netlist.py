@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .magic import LayoutError, device
+from .magic import LayoutError, device, generator_params
 
 KIT_PREFIX = "sky130_fd_pr__"
 
@@ -34,17 +34,20 @@ class Subckt:
         """One device of nf fingers, each w wide; the model takes the total width."""
         if device(device_name).kind != "mosfet":
             raise LayoutError(f"{device_name} is not a transistor")
+        generator_params(device_name, w=w, l=l, nf=nf)
         self.elements.append(Element(name, KIT_PREFIX + device_name, (drain, gate, source, body),
                                      {"W": w * nf, "L": l, "nf": nf, "m": 1}))
 
     def resistor(self, name, device_name, first, second, body, l):
         if device(device_name).kind != "resistor":
             raise LayoutError(f"{device_name} is not a resistor")
+        generator_params(device_name, l=l)
         self.elements.append(Element(name, KIT_PREFIX + device_name, (first, second, body), {"L": l, "mult": 1}))
 
     def capacitor(self, name, device_name, top, bottom, w, l):
         if device(device_name).kind != "capacitor":
             raise LayoutError(f"{device_name} is not a capacitor")
+        generator_params(device_name, w=w, l=l)
         self.elements.append(Element(name, KIT_PREFIX + device_name, (top, bottom), {"W": w, "L": l, "MF": 1}))
 
     def spice(self):

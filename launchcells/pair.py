@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .magic import Box, Cell, LayoutError, device
+from .magic import Box, Cell, LayoutError, device, generator_params, um
 from .netlist import Subckt
 from .rings import RING_CLEARANCE, draw_ring
 from .rows import BUS_SPACING, bus, drop, place_row, stack_buses, stub
@@ -23,16 +23,28 @@ class PairSizes:
 
 PAIR_PORTS = ("GA", "GB", "SA", "SB", "DA", "DB", "WELL")
 PAIR_BUS = 500
+# a finger carries SA, DA, DB and SB, each kept STRIPE_MARGIN in from the finger's ends
+STRIPE_MARGIN = 300
+W_LEAST = 4 * PAIR_BUS + 3 * BUS_SPACING + 2 * STRIPE_MARGIN
 # metal3 risers from left to right; SA is last so that nothing crosses its way down to R_D
 RISERS = ("GA", "GB", "DA", "DB", "SB", "SA")
 
 
-def pair_layout(sizes=PairSizes(), cache=None):
+def check(sizes):
     if device(sizes.device).kind != "mosfet" or not sizes.device.startswith("pfet"):
         raise LayoutError(f"the pair needs a p-channel transistor, not {sizes.device}")
     if device(sizes.resistor).kind != "resistor":
         raise LayoutError(f"R_D must be a resistor, not {sizes.resistor}")
-    cell = Cell("lc_pair", **({"cache": cache} if cache else {}))
+    if sizes.w < W_LEAST / 1000 - 1e-9:
+        raise LayoutError(f"the pair's fingers must be at least {um(W_LEAST)} um wide for the four source and "
+                          f"drain buses across them, not {sizes.w} um")
+    generator_params(sizes.device, w=sizes.w, l=sizes.l, nf=sizes.nf)
+    generator_params(sizes.resistor, l=sizes.resistor_l)
+
+
+def pair_layout(sizes=PairSizes(), cache=None, name="lc_pair"):
+    check(sizes)
+    cell = Cell(name, **({"cache": cache} if cache else {}))
 
     # two rows, the lower one first
     lower = place_row(cell, "b", sizes.rows[1], sizes.device, sizes.w, sizes.l, sizes.nf, 0, 0)
@@ -48,7 +60,8 @@ def pair_layout(sizes=PairSizes(), cache=None):
     for units in (lower, upper):
         active = [unit for unit in units if unit.role != "D"]
         stripe = active[0].stripes[0]
-        rows = stack_buses(stripe.y2 - 300, ("SA", "DA", "DB", "SB"), (PAIR_BUS,) * 4, stripe.y1 + 300)
+        rows = stack_buses(stripe.y2 - STRIPE_MARGIN, ("SA", "DA", "DB", "SB"), (PAIR_BUS,) * 4,
+                           stripe.y1 + STRIPE_MARGIN)
         row_lines = {net: bus(cell, y, PAIR_BUS, active[0].frame.x1, ends[net]) for net, y in rows.items()}
         for unit in active:
             for source in unit.sources:
@@ -106,8 +119,9 @@ def pair_layout(sizes=PairSizes(), cache=None):
     return cell
 
 
-def pair_schematic(sizes=PairSizes()):
-    circuit = Subckt("lc_pair", PAIR_PORTS)
+def pair_schematic(sizes=PairSizes(), name="lc_pair"):
+    check(sizes)
+    circuit = Subckt(name, PAIR_PORTS)
     counts = {}
     for role in sizes.rows[0] + sizes.rows[1]:
         counts[role] = counts.get(role, 0) + 1

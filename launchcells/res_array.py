@@ -1,17 +1,18 @@
 from dataclasses import dataclass
 
-from .magic import Box, Cell, LayoutError, device
+from .magic import VIAS, Box, Cell, LayoutError, device, generator_params
 from .netlist import Subckt
 from .rings import RING_CLEARANCE, draw_ring
 
 SEGMENT_GAP = 1000
 END_BUS = 2000
+END_INSET = 100
 
 
 @dataclass(frozen=True)
 class ResArraySizes:
     resistor: str = "res_high_po_5p73"
-    l: float = 7.545
+    l: float = 7.55
     count: int = 10
     connection: str = "parallel"
     dummies: int = 1
@@ -29,8 +30,11 @@ def check(sizes):
         raise LayoutError(f"the array needs a res_high_po segment, not {sizes.resistor}")
     if sizes.connection not in ("series", "parallel"):
         raise LayoutError(f"connection '{sizes.connection}' is neither series nor parallel")
+    if int(sizes.count) != sizes.count or int(sizes.dummies) != sizes.dummies:
+        raise LayoutError("the counts of segments and dummies must be whole numbers")
     if sizes.count < 1 or sizes.dummies < 0:
         raise LayoutError("the array needs at least one segment and no negative dummy count")
+    generator_params(sizes.resistor, l=sizes.l)
 
 
 def chain(sizes):
@@ -41,9 +45,20 @@ def chain(sizes):
     return list(zip(nets, nets[1:]))
 
 
-def res_array_layout(sizes=ResArraySizes(), cache=None):
+def end_contact(end):
+    """The via1 area over a resistor end, kept in from its edges but never narrower than one cut."""
+    inner = end.grown(-END_INSET)
+    cut_width, cut_height = VIAS["via1"][2]
+    if inner.width < cut_width:
+        inner = Box(end.cx - cut_width // 2, inner.y1, end.cx - cut_width // 2 + cut_width, inner.y2)
+    if inner.height < cut_height:
+        inner = Box(inner.x1, end.cy - cut_height // 2, inner.x2, end.cy - cut_height // 2 + cut_height)
+    return inner
+
+
+def res_array_layout(sizes=ResArraySizes(), cache=None, name="lc_res_array"):
     check(sizes)
-    cell = Cell("lc_res_array", **({"cache": cache} if cache else {}))
+    cell = Cell(name, **({"cache": cache} if cache else {}))
     geometry = cell.geometry(sizes.resistor, l=sizes.l)
     pitch = geometry.box.width + SEGMENT_GAP
     roles = ["D"] * sizes.dummies + ["S"] * sizes.count + ["D"] * sizes.dummies
@@ -56,7 +71,7 @@ def res_array_layout(sizes=ResArraySizes(), cache=None):
     ends = [one.terminals("ends") for one in active]
     for low, high in ends:
         for end in (low, high):
-            cell.contact("via1", end.grown(-100))
+            cell.contact("via1", end_contact(end))
 
     if sizes.connection == "parallel":
         low_y, high_y = ends[0][0].cy, ends[0][1].cy
@@ -87,9 +102,9 @@ def res_array_layout(sizes=ResArraySizes(), cache=None):
     return cell
 
 
-def res_array_schematic(sizes=ResArraySizes()):
+def res_array_schematic(sizes=ResArraySizes(), name="lc_res_array"):
     check(sizes)
-    circuit = Subckt("lc_res_array", PORTS)
+    circuit = Subckt(name, PORTS)
     for index in range(1, 2 * sizes.dummies + 1):
         circuit.resistor(f"rD{index}", sizes.resistor, "SUB", "SUB", "SUB", sizes.l)
     for index, (first, second) in enumerate(chain(sizes), 1):

@@ -1,12 +1,25 @@
 from dataclasses import dataclass
 
-from .magic import Box, Cell, LayoutError
+from .magic import Box, Cell, LayoutError, nm, um
 from .netlist import Subckt
 
 TAP_BAND = 600
 CONTACT_INSET = 150
 WELL_OVERLAP = 200
 RING_CLEARANCE = 1000
+# the hole inside a ring: tap spacing across it (difftap.3) and the area of a metal1 hole (m1.7)
+HOLE_LEAST = 270
+HOLE_AREA_LEAST = 0.14
+
+
+def check_hole(width, height):
+    """Refuse a ring around a box of width by height nm that the tap spacing or the metal1 hole area rules forbid."""
+    if min(width, height) < HOLE_LEAST:
+        raise LayoutError(f"a ring around {um(width)} by {um(height)} um breaks difftap.3: "
+                          f"the hole must be at least {um(HOLE_LEAST)} um across")
+    if width * height < HOLE_AREA_LEAST * 1e6 - 1e-6:
+        raise LayoutError(f"a ring around {um(width)} by {um(height)} um breaks m1.7: "
+                          f"the hole must be at least {HOLE_AREA_LEAST} um² in area")
 
 
 def band(inner, near, far):
@@ -20,6 +33,7 @@ def draw_ring(cell, inner, kind, thick=False):
     """A closed tap ring of tap, contacts, local interconnect and metal1 just outside inner; its metal1 sides."""
     if kind not in ("p", "n"):
         raise LayoutError(f"ring kind '{kind}' is neither p nor n")
+    check_hole(inner.width, inner.height)
     prefix = "mv" if thick else ""
     tap, contact = f"{prefix}{kind}tap", f"{prefix}{kind}tapc"
     sides = band(inner, 0, TAP_BAND)
@@ -40,18 +54,21 @@ class RingSizes:
     height: float = 10.0
 
 
-def ring_layout(kind, sizes, cache=None):
-    name = f"lc_ring_{kind}"
-    cell = Cell(name, **({"cache": cache} if cache else {}))
-    if sizes.width <= 0 or sizes.height <= 0:
-        raise LayoutError(f"{name}: the enclosed box must have a positive size")
+def check(sizes):
+    check_hole(nm(sizes.width), nm(sizes.height))
+
+
+def ring_layout(kind, sizes, cache=None, name=None):
+    check(sizes)
+    cell = Cell(name or f"lc_ring_{kind}", **({"cache": cache} if cache else {}))
     sides = draw_ring(cell, Box.um(0, 0, sizes.width, sizes.height), kind)
     cell.port(RING_PORTS[kind], "m1", sides[1])
     return cell
 
 
-def ring_schematic(kind, sizes):
-    return Subckt(f"lc_ring_{kind}", (RING_PORTS[kind],))
+def ring_schematic(kind, sizes, name=None):
+    check(sizes)
+    return Subckt(name or f"lc_ring_{kind}", (RING_PORTS[kind],))
 
 
 RING_PORTS = {"p": "SUB", "n": "WELL"}

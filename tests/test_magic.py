@@ -102,7 +102,8 @@ def test_unknown_device_is_refused():
     ("pfet_01v8", {"w": 0.415, "l": 0.15}, "w = 0.415 um is below the kit minimum of 0.42 um"),
     ("pfet_01v8", {"w": 0.42, "l": 0.145}, "l = 0.145 um is below the kit minimum of 0.15 um"),
     ("nfet_g5v0d10v5", {"w": 0.42, "l": 0.495}, "l = 0.495 um is below the kit minimum of 0.5 um"),
-    ("res_high_po_2p85", {"l": 0.495}, "l = 0.495 um is below the kit minimum of 0.5 um"),
+    ("res_high_po_2p85", {"l": 0.505}, "l = 0.505 um is below the least that is drawn clean of P+poly.1a, 0.51 um"),
+    ("res_high_po_0p35", {"l": 0.5}, "l = 0.5 um is below the least that is drawn clean of P+poly.1a, 0.51 um"),
 ])
 def test_size_below_the_kit_minimum_is_refused(device_name, sizes, message):
     with pytest.raises(LayoutError, match=re.escape(f"{device_name}: {message}")):
@@ -112,7 +113,7 @@ def test_size_below_the_kit_minimum_is_refused(device_name, sizes, message):
 @pytest.mark.parametrize("device_name, sizes, params", [
     ("pfet_01v8", {"w": 0.42, "l": 0.15}, {"w": "0.42", "l": "0.15", "nf": "1", "guard": "0"}),
     ("nfet_g5v0d10v5", {"w": 0.42, "l": 0.5}, {"w": "0.42", "l": "0.5", "nf": "1", "guard": "0"}),
-    ("res_high_po_2p85", {"l": 0.5}, {"l": "0.5", "guard": "0"}),
+    ("res_high_po_2p85", {"l": 0.51}, {"l": "0.51", "guard": "0"}),
 ])
 def test_size_at_the_kit_minimum_is_accepted(device_name, sizes, params):
     instance = new_cell().device("m1", device_name, 0, 0, **sizes)
