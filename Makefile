@@ -5,11 +5,12 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PAIRS = lc_pair lc_pair_grid_short lc_pair_grid_wide lc_pair_one_finger
-MIRRORS = lc_mirror_1to10 lc_mirror_grid lc_mirror_thick
+PAIRS = lc_pair lc_pair_grid_short lc_pair_grid_wide lc_pair_one_finger lc_pair_long lc_pair_lvt lc_pair_wide_fingers
+MIRRORS = lc_mirror_1to10 lc_mirror_grid lc_mirror_thick lc_mirror_thick_wide
 RES_ARRAYS = lc_res_array lc_res_array_narrow lc_res_array_narrow_dummies lc_res_array_narrow_odd lc_res_array_narrow_series \
 	lc_res_array_single
-MIM_ARRAYS = lc_mim_array lc_mim_array_short lc_mim_array_short_wide lc_mim_array_short_row lc_mim_array_large
+MIM_ARRAYS = lc_mim_array lc_mim_array_short lc_mim_array_short_wide lc_mim_array_short_row lc_mim_array_large \
+	lc_mim_array_smallest lc_mim_array_narrow_tall
 RINGS = lc_ring_p lc_ring_n lc_ring_p_small lc_ring_n_small
 CELLS = $(PAIRS) $(MIRRORS) $(RES_ARRAYS) $(MIM_ARRAYS) $(RINGS)
 CONFIGS = primitives channel sensor_bias

@@ -80,6 +80,14 @@ CELLS = {
     "lc_mim_array_large": mim_array_cell(MimArraySizes(w=30, l=30, rows=1, columns=3, a_units=1)),
     "lc_ring_p_small": ring_cell("p", RingSizes(width=0.27, height=0.52)),
     "lc_ring_n_small": ring_cell("n", RingSizes(width=0.27, height=0.52)),
+    "lc_pair_long": pair_cell(PairSizes(w=4, l=20.2, nf=1, resistor="res_high_po_5p73", resistor_l=40)),
+    "lc_pair_lvt": pair_cell(PairSizes(device="pfet_01v8_lvt", w=5, l=0.35, nf=2)),
+    "lc_mim_array_smallest": mim_array_cell(MimArraySizes(w=2, l=2, rows=2, columns=2, a_units=2)),
+    "lc_mim_array_narrow_tall": mim_array_cell(MimArraySizes(w=2, l=30, rows=2, columns=3, a_units=2)),
+
+    # widest fingers that keep every diffusion within reach of the ring's taps
+    "lc_pair_wide_fingers": pair_cell(PairSizes(w=9.81, l=0.15, nf=4)),
+    "lc_mirror_thick_wide": mirror_cell(MirrorSizes(device="nfet_g5v0d10v5", w=25.56, l=0.5, nf=2)),
 }
 
 

@@ -15,7 +15,7 @@ GRID_NM = 5
 SIZE_GRID_NM = 10
 # a .mag file counts in lambda (10 nm) unless its magscale line divides that
 LAMBDA_NM = 10
-CACHE_VERSION = 1
+CACHE_VERSION = 2
 
 
 class LayoutError(ValueError):
@@ -222,6 +222,7 @@ def generator_params(name, **sizes):
 
 MAG_LAYERS_M1 = {"metal1", "viali", "via1", "m2contact"}
 DIFF_CONTACTS = {"ndiffc", "pdiffc", "mvndiffc", "mvpdiffc"}
+DIFFUSIONS = DIFF_CONTACTS | {"ndiff", "pdiff", "mvndiff", "mvpdiff", "nmos", "pmos", "mvnmos", "mvpmos"}
 
 
 def parse_mag(text):
@@ -272,9 +273,10 @@ def terminals_of(kind, layers):
     if kind == "mosfet":
         stripes = sorted(touching(DIFF_CONTACTS), key=lambda box: box.x1)
         gates = sorted(touching({"polycont"}), key=lambda box: (box.y1, box.x1))
-        if len(stripes) < 2 or not gates:
+        diffusion = [box for name in DIFFUSIONS for box in layers.get(name, [])]
+        if len(stripes) < 2 or not gates or not diffusion:
             raise LayoutError("the generated transistor has no diffusion stripes or gate contacts on metal1")
-        return {"stripes": stripes, "gates": gates}
+        return {"stripes": stripes, "gates": gates, "diffusion": [bounding(diffusion)]}
     if kind == "resistor":
         ends = sorted(touching({"xpolycontact", "xpc"}), key=lambda box: box.y1)
         if len(ends) != 2:

@@ -1,15 +1,15 @@
 from dataclasses import dataclass
 
-from .magic import VIAS, Box, Cell, LayoutError, bounding, generator_params
+from .magic import VIAS, Box, Cell, LayoutError, bounding, generator_params, snap
 from .netlist import Subckt
 from .rings import RING_CLEARANCE, draw_ring
 
 UNIT_GAP = 1000
-# metal5 tracks at the least width and spacing (met5.1, met5.2), an A and a B track over each core row
+# metal5 tracks at the least width and spacing (met5.1, met5.2)
 TRACK = 1600
 TRACK_SPACING = 1600
-TRACK_OFFSET = (TRACK + TRACK_SPACING) // 2
-ROW_PITCH_LEAST = 2 * (TRACK + TRACK_SPACING)
+# a top plate more than 3 um wide keeps 0.4 um from other metal4 (met4.5b)
+METAL4_SPACING = 400
 SPINE = 2000
 VIA4_PAD = VIAS["via4"][3][0]
 
@@ -59,9 +59,11 @@ def mim_array_layout(sizes=MimArraySizes(), cache=None, name="lc_mim_array"):
     roles = pattern(sizes)
     cell = Cell(name, **({"cache": cache} if cache else {}))
     geometry = cell.geometry("cap_mim_m3_1", w=sizes.w, l=sizes.l)
-    # short units are pitched apart until the tracks of neighbouring rows clear each other
+    # each gap between top plates holds one via4 with metal4 spacing to the plates on both sides
+    top_height = geometry.terminals["top"][0].height
     pitch_x = geometry.box.width + UNIT_GAP
-    pitch_y = max(geometry.box.height + UNIT_GAP, ROW_PITCH_LEAST)
+    pitch_y = max(geometry.box.height + UNIT_GAP, top_height + VIA4_PAD + 2 * METAL4_SPACING,
+                  TRACK + TRACK_SPACING)
 
     # core with a ring of dummy units around it
     units = {}
@@ -79,21 +81,24 @@ def mim_array_layout(sizes=MimArraySizes(), cache=None, name="lc_mim_array"):
             top, strip = instance.terminals("top")[0], instance.terminals("strip")[0]
             cell.paint("m4", Box(top.x1, top.y1, strip.x2, top.y2))
 
-    # top plates: an A and a B track on metal5 over each core row
+    # Top plates: one metal5 track in each gap between rows, B and A in turn, so that a row reaches A above
+    # it and B below it or the other way round. A via4 over the MiM contact would cut it into slivers
+    # (via3.1 + 2 * via3.4), so every via lies in a gap and metal4 reaches out to it from its plate.
     left, right = plate.x1 - TRACK - 400 - SPINE, plate.x2 + TRACK + 400 + SPINE
     tracks = {"A": [], "B": []}
-    for r in range(1, sizes.rows + 1):
-        middle = units[r, 1][1].terminals("top")[0].cy
-        for net, y, x1, x2 in (("A", middle + TRACK_OFFSET, left, plate.x2),
-                               ("B", middle - TRACK_OFFSET, plate.x1, right)):
-            tracks[net].append(cell.paint("m5", Box(x1, y - TRACK // 2, x2, y + TRACK // 2)))
+    for gap in range(sizes.rows + 1):
+        net = "B" if gap % 2 == 0 else "A"
+        below, above = units[gap, 1][1].terminals("top")[0], units[gap + 1, 1][1].terminals("top")[0]
+        y = snap((below.y2 + above.y1) // 2)
+        x1, x2 = (left, plate.x2) if net == "A" else (plate.x1, right)
+        tracks[net].append(cell.paint("m5", Box(x1, y - TRACK // 2, x2, y - TRACK // 2 + TRACK)))
         for c in range(1, sizes.columns + 1):
-            role, instance = units[r, c]
-            top = instance.terminals("top")[0]
-            y = middle + (TRACK_OFFSET if role == "A" else -TRACK_OFFSET)
-            cell.via("via4", top.cx, y)
-            # the via lies beyond a short unit's top plate, so metal4 reaches out to it
-            cell.paint("m4", Box(top.cx - VIA4_PAD // 2, min(y, top.cy), top.cx + VIA4_PAD // 2, max(y, top.cy)))
+            joined = [instance.terminals("top")[0] for role, instance in (units[gap, c], units[gap + 1, c])
+                      if role == net]
+            if joined:
+                cell.via("via4", joined[0].cx, y)
+            for top in joined:
+                cell.paint("m4", Box(top.cx - VIA4_PAD // 2, min(y, top.cy), top.cx + VIA4_PAD // 2, max(y, top.cy)))
     spines = {"A": cell.paint("m5", Box(left, tracks["A"][0].y1, left + SPINE, tracks["A"][-1].y2)),
               "B": cell.paint("m5", Box(right - SPINE, tracks["B"][0].y1, right, tracks["B"][-1].y2))}
 

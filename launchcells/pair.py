@@ -21,6 +21,7 @@ class PairSizes:
     rows = (("D", "A", "B", "B", "A", "D"), ("D", "B", "A", "A", "B", "D"))
 
 
+FOLLOWERS = ("pfet_01v8", "pfet_01v8_lvt")
 PAIR_PORTS = ("GA", "GB", "SA", "SB", "DA", "DB", "WELL")
 PAIR_BUS = 500
 # a finger carries SA, DA, DB and SB, each kept STRIPE_MARGIN in from the finger's ends
@@ -31,8 +32,9 @@ RISERS = ("GA", "GB", "DA", "DB", "SB", "SA")
 
 
 def check(sizes):
-    if device(sizes.device).kind != "mosfet" or not sizes.device.startswith("pfet"):
-        raise LayoutError(f"the pair needs a p-channel transistor, not {sizes.device}")
+    # the ring and well are drawn for thin oxide, so a thick-oxide pfet would break diff/tap.19
+    if sizes.device not in FOLLOWERS:
+        raise LayoutError(f"the pair's followers must be {' or '.join(FOLLOWERS)}, not {sizes.device}")
     if device(sizes.resistor).kind != "resistor":
         raise LayoutError(f"R_D must be a resistor, not {sizes.resistor}")
     if sizes.w < W_LEAST / 1000 - 1e-9:

@@ -12,6 +12,30 @@ HOLE_LEAST = 270
 HOLE_AREA_LEAST = 0.14
 
 
+# LU.2, LU.3: the ring is a cell's only tap, so every diffusion inside must lie nearer than this to the
+# centre line of the ring's licons, which is the middle of the tap band
+LATCHUP_REACH = 15000
+
+
+def reach(inner, box):
+    """How far the point of box farthest from the ring just outside inner lies from it, in nm."""
+    def along(low, high, first, last):
+        middle = min(max((low + high) / 2, first), last)
+        return min(middle - low, high - middle)
+    return min(along(inner.x1, inner.x2, box.x1, box.x2), along(inner.y1, inner.y2, box.y1, box.y2))
+
+
+def check_latchup(cell, inner):
+    for instance in cell.instances:
+        if "diffusion" not in instance.geometry.terminals:
+            continue
+        distance = reach(inner, instance.terminals("diffusion")[0]) + TAP_BAND // 2
+        if distance >= LATCHUP_REACH:
+            raise LayoutError(f"{cell.name}: diffusion of {instance.name} lies {distance / 1000:g} um from the "
+                              f"ring's tap contacts, and LU.2 and LU.3 need less than {um(LATCHUP_REACH)} um; "
+                              "narrower fingers are needed")
+
+
 def check_hole(width, height):
     """Refuse a ring around a box of width by height nm that the tap spacing or the metal1 hole area rules forbid."""
     if min(width, height) < HOLE_LEAST:
@@ -34,6 +58,7 @@ def draw_ring(cell, inner, kind, thick=False):
     if kind not in ("p", "n"):
         raise LayoutError(f"ring kind '{kind}' is neither p nor n")
     check_hole(inner.width, inner.height)
+    check_latchup(cell, inner)
     prefix = "mv" if thick else ""
     tap, contact = f"{prefix}{kind}tap", f"{prefix}{kind}tapc"
     sides = band(inner, 0, TAP_BAND)

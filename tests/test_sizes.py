@@ -5,11 +5,11 @@ import pytest
 
 from launchcells.cells import CELLS
 from launchcells.magic import VIAS, Box, Cell, DeviceCache, LayoutError, generator_params
-from launchcells.mim_array import MimArraySizes, TRACK_SPACING, mim_array_layout, mim_array_schematic
+from launchcells.mim_array import METAL4_SPACING, MimArraySizes, TRACK_SPACING, mim_array_layout, mim_array_schematic
 from launchcells.mirror import MirrorSizes, mirror_layout, mirror_schematic
 from launchcells.pair import PairSizes, pair_layout, pair_schematic
 from launchcells.res_array import ResArraySizes, res_array_layout, res_array_schematic
-from launchcells.rings import RingSizes, check_hole, ring_layout, ring_schematic
+from launchcells.rings import RingSizes, check_hole, reach, ring_layout, ring_schematic
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -137,32 +137,45 @@ SHORT_UNITS = [
     MimArraySizes(w=11.26, l=2.4, rows=3, columns=5, a_units=14),
     MimArraySizes(w=17.41, l=2.18, rows=1, columns=5, a_units=2),
     MimArraySizes(w=2, l=2, rows=2, columns=2, a_units=2),
+    MimArraySizes(w=2, l=30, rows=2, columns=3, a_units=2),
+    MimArraySizes(w=30, l=30, rows=1, columns=3, a_units=1),
+    MimArraySizes(),
 ]
 
 
 @pytest.mark.parametrize("sizes", SHORT_UNITS, ids=lambda sizes: f"{sizes.w}x{sizes.l}")
-def test_short_mim_units_reach_their_own_track(cache, sizes):
+def test_mim_units_reach_their_own_track_beside_the_plate(cache, sizes):
     cell, circuit = both(mim_array_layout, mim_array_schematic, sizes, cache)
     agree(cell, circuit)
 
     metal4, metal5, vias = shapes(cell, "m4"), shapes(cell, "m5"), shapes(cell, "via4")
     spines = {name: box for name, _layer, box in cell.ports if name in ("TA", "TB")}
-    tracks = {net: [box for box in metal5 if box.touches(spine) and box != spine]
-              for net, spine in spines.items()}
+    tracks = {net: [box for box in metal5 if box.touches(spine) and box != spine] for net, spine in spines.items()}
+    tops = [one.terminals("top")[0] for one in cell.instances]
+    assert not any(via.overlaps(top) for via in vias for top in tops)
+
     for one in cell.instances:
         if one.name.startswith("cD"):
             continue
         top = one.terminals("top")[0]
-        via = next(v for v in vias if top.x1 <= v.cx <= top.x2 and abs(v.cy - top.cy) < 4000)
         net = "TA" if one.name.startswith("cA") else "TB"
-        assert any(box.contains(via) for box in tracks[net]), one.name
-        assert any(box.contains(Box(via.cx, min(via.cy, top.cy), via.cx + 5, max(via.cy, top.cy)))
-                   for box in metal4), f"{one.name}: no metal4 from the top plate to its via"
+        reached = [via for via in vias if top.x1 <= via.cx <= top.x2 and top.y1 - 2000 < via.cy < top.y2 + 2000
+                   and any(box.contains(Box(via.cx, min(via.cy, top.cy), via.cx + 5, max(via.cy, top.cy)))
+                           for box in metal4)]
+        assert len(reached) == 1, f"{one.name}: {len(reached)} vias joined to its plate"
+        assert any(box.contains(reached[0]) for box in tracks[net]), f"{one.name}: via off the {net} tracks"
 
     for a in tracks["TA"]:
         for b in tracks["TB"]:
-            gap = max(b.y1 - a.y2, a.y1 - b.y2)
-            assert gap >= TRACK_SPACING
+            assert max(b.y1 - a.y2, a.y1 - b.y2) >= TRACK_SPACING
+
+    pads = [Box.centred(via.cx, via.cy, VIAS["via4"][3][0], VIAS["via4"][3][1]) for via in vias]
+    for pad in pads:
+        for top in tops:
+            if not top.x1 <= pad.cx <= top.x2:
+                continue
+            gap = max(pad.y1 - top.y2, top.y1 - pad.y2)
+            assert gap >= METAL4_SPACING
 
 
 # lc_res_array of res_high_po_0p35 segments
@@ -215,6 +228,38 @@ def test_contact_area_smaller_than_a_cut_is_refused(box):
 def test_primitive_limits(cache, layout, schematic, inside, past, message):
     agree(*both(layout, schematic, inside, cache))
     refused_by_both(layout, schematic, past, cache, message)
+
+
+@pytest.mark.parametrize("layout, schematic, inside, past", [
+    (pair_layout, pair_schematic, PairSizes(w=9.81, nf=4), PairSizes(w=9.82, nf=4)),
+    (pair_layout, pair_schematic, PairSizes(w=9.81, nf=4), PairSizes(w=25, nf=4)),
+    (mirror_layout, mirror_schematic, MirrorSizes(device="nfet_g5v0d10v5", w=25.56, l=0.5, nf=2),
+     MirrorSizes(device="nfet_g5v0d10v5", w=25.57, l=0.5, nf=2)),
+    (mirror_layout, mirror_schematic, MirrorSizes(device="nfet_g5v0d10v5", w=25.56, l=0.5, nf=2),
+     MirrorSizes(device="nfet_g5v0d10v5", w=50, l=0.5, nf=2)),
+])
+def test_fingers_past_the_taps_reach_are_refused(cache, layout, schematic, inside, past):
+    agree(*both(layout, schematic, inside, cache))
+
+    with pytest.raises(LayoutError, match="LU.2 and LU.3 need less than 15 um"):
+        layout(past, cache)
+
+
+@pytest.mark.parametrize("box, expected", [
+    (Box(4000, 1000, 6000, 2500), 2500),
+    (Box(4000, 8000, 6000, 9000), 2000),
+    (Box(1000, 4000, 2500, 6000), 2500),
+    (Box(8000, 4000, 9000, 6000), 2000),
+    (Box(1000, 6000, 9000, 8000), 4000),
+    (Box(3000, 3000, 7000, 7000), 5000),
+])
+def test_reach_is_the_farthest_point_from_the_nearest_side(box, expected):
+    assert reach(Box(0, 0, 10000, 10000), box) == expected
+
+
+def test_thick_oxide_pair_is_refused(cache):
+    refused_by_both(pair_layout, pair_schematic, PairSizes(device="pfet_g5v0d10v5", w=5, l=0.5, nf=2), cache,
+                    "the pair's followers must be pfet_01v8 or pfet_01v8_lvt, not pfet_g5v0d10v5")
 
 
 @pytest.mark.parametrize("width, height", [(0.27, 0.52), (0.52, 0.27), (0.38, 0.38)])
