@@ -6,15 +6,18 @@ This document is the review table of launchcells. It lists the findings
 R1 to R9 of the design review of the architecture and gives the state of
 each in this repository. Each row names the failing case, its severity, the
 fix adopted in the architecture of launchcells or the reason for none, and
-the testbench or run that covers it. A second table holds three cases from a
-second review of the architecture. The items that the design review of the
-architecture found to be no fault are not listed.
+the testbench or run that covers it. Further tables hold three cases from a
+second review of the architecture, the findings F1 to F3 of the second round
+of the design review, and the classes of primitive sizes that failed DRC or
+LVS. The items that the design review of the architecture found to be no
+fault are not listed.
 
 Only the primitives are built so far: the Tcl writer for Magic, the
 common-centroid degenerated pair, the 1:10 long-L mirror, the resistor and
 MiM arrays and the two guard rings, with the ring check and the resistor
-width check. None of the parts that the findings concern exists yet, so no
-covering testbench or run has been run.
+width check. None of the circuit parts that the findings R1 to R9, C1 to C3
+and F1 and F2 concern exists yet, so no covering testbench or run has been
+run for them.
 
 
 Findings of the design review
@@ -222,12 +225,163 @@ built.
    * - C3, level shifter not tested at its worst supply and process
      - The pull-downs are weakest with slow NMOS and low DVDD, and the
        loads strongest with fast PMOS and high VDDIO. DVDD and VDDIO are
-       separate supplies, so sf at −40 °C with DVDD at 1.62 V and VDDIO at
-       3.3 V can occur. The architecture sizes the shifter only at ss with
-       1.62 V and 3.0 V.
-     - The shifter is sized for sf at −40 °C with DVDD at 1.62 V and VDDIO
-       at 3.3 V or more, and that case is added to the flip test.
+       separate supplies, so DVDD at 1.62 V with VDDIO above 3.3 V can
+       occur. The architecture sized the shifter only at ss with 1.62 V and
+       3.0 V.
+     - The shifter is sized for the slow NMOS and fast PMOS corner at
+       −40 °C with DVDD at 1.62 V and VDDIO at 3.6 V, and that case is in
+       the flip test. The case named sf for that corner, but in this kit sf
+       is fast NMOS and slow PMOS (F1), so the locked corner is
+       fs_cold_split.
      - Not built yet. On the pending list.
+
+
+Findings of the second round
+============================
+
+The second round of the design review covered the input protection, the
+start-up bench and the shifter corner that C1 to C3 added to the
+architecture.
+
+.. list-table:: Findings F1 to F3 and their state
+   :header-rows: 1
+   :widths: 14 28 8 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - F1, shifter corner used the kit's easiest process case
+     - In this kit's model library sf is fast NMOS and slow PMOS, and fs
+       the opposite. At −40 °C with DVDD at 1.62 V and VDDIO at 3.6 V the
+       thick-oxide pull-down over load current ratio is 0.68 at sf and 0.29
+       at fs. A cross-coupled shifter with a width ratio of 2.25 flips at
+       ss_low_supply and at sf and never at fs.
+     - High
+     - The locked corner is fs_cold_split (fs, −40 °C, DVDD 1.62 V, VDDIO
+       3.6 V), copied into signoff/sensor_bias.limits.toml, and the
+       shifter's pull-down to load width ratio must exceed about 2.5 with
+       margin.
+     - The shifter bench at every sensor-bias corner, fs_cold_split
+       included.
+
+       Not run yet. The level shifter and its bench do not exist.
+   * - F2, protected input node floats
+     - Only gates hang on the node between the input pass gate and the
+       followers, so with VIN at 3.3 V the pass gate's subthreshold current
+       keeps charging it. Its settled voltage depends on the simulator's
+       minimum conductance and on the length of a transient, so the
+       input_stress row would pass or fail by the bench's settings.
+     - Medium
+     - A bleeder from each inner node to VSS, a long-L nfet_01v8 with its
+       gate at AVDD that needs no bias and stays on in power-down, matched
+       on VOFF. The stress figure is taken from a DC operating point.
+     - The stress bench at every channel corner.
+
+       Not run yet. The channel and the stress bench do not exist.
+   * - F3, a 120 µm thick-oxide pass gate has no model
+     - The kit's ngspice model library bins nfet_g5v0d10v5 only up to
+       100 µm of total width, and w = 101 µm with nf = 10 or w = 120 µm
+       with nf = 12 stop ngspice with "could not find a valid modelname".
+       The primitives checked DRC and LVS at every accepted size but not
+       the models' range.
+     - Low
+     - Every device refuses a total width w·nf above 100 µm and an L above
+       20.2 µm, the end of the continuous library's bins, in both the
+       layout function and the netlist writer. The pass gate is to be two
+       devices of 60 µm.
+     - tests/test_sizes.py refuses both failing sizes and accepts 100 µm.
+       An operating point of each was run here once with both model
+       libraries: both sizes simulate with the continuous library that
+       signoff loads and stop with the library in libs.tech/ngspice, which
+       takes w = 100 µm with nf = 10.
+
+       Fixed in the primitives. The pass gate and the channel benches do
+       not exist yet.
+
+
+Size classes of the primitives
+==============================
+
+A random draw of primitive sizes found the classes P1 to P3, each judged by
+``signoff run --only drc,lvs``. After their fixes, ten more sizes at the
+edges of the accepted ranges were drawn once and judged the same way, and
+four of them failed. These became P4 to P7. Every class is now covered by the
+cells listed in the primitives reference under Cells at the edges, which
+``signoff run signoff/primitives.toml`` holds clean in DRC, LVS and
+extraction, and by refusal tests in tests/test_sizes.py.
+
+.. list-table:: Size classes P1 to P7 and their state
+   :header-rows: 1
+   :widths: 14 32 32 22
+
+   * - Class
+     - Failing case and cause
+     - Fix
+     - Covered by, and state
+   * - P1, transistor W or L off the 0.01 µm grid
+     - lc_pair with L = 0.175 µm or 0.305 µm and lc_mirror_1to10 with
+       W = 6.445 µm and L = 0.185 µm failed LVS. The generators draw each
+       device about its centre on the 5 nm grid, so W and L are drawn
+       rounded to 0.01 µm. The same holds for resistor lengths and MiM
+       sizes.
+     - Every W and L off the 0.01 µm grid is refused, with the size Magic
+       would draw, by the layout function and the netlist writer. The
+       default resistor array length is now written 7.55 µm, which Magic
+       drew for 7.545 µm.
+     - Fixed. lc_pair_grid_short, lc_pair_grid_wide and lc_mirror_grid
+       hold the drawn sizes.
+   * - P2, MiM units near 2.2 µm long
+     - The A and B metal5 tracks of a row lay 1.6 µm above and below the
+       units' centre. A unit shorter than about 4 µm left its via4 beyond
+       its top plate (metal4 spacing, unconnected units), and the tracks of
+       neighbouring rows overlapped (TA shorted to TB).
+     - One track in each gap between rows, A and B in turn, each unit
+       joined by a via4 in the gap and a metal4 jog from its plate, and a
+       row pitch that holds the via4 pad with 0.4 µm of metal4 spacing on
+       each side.
+     - Fixed. lc_mim_array_short, lc_mim_array_short_wide and
+       lc_mim_array_short_row. The failing sizes are off the grid, so the
+       cells hold the sizes Magic drew for them.
+   * - P3, res_high_po_0p35 arrays
+     - The via1 area over each segment end was inset 0.1 µm from each side
+       of a 0.25 µm wide end, which left 0.05 µm, and Magic draws no cut
+       there. Every segment end was a net of its own.
+     - The via1 area is widened to one whole cut where the end is
+       narrower, and the Tcl writer refuses any contact area smaller than
+       one cut.
+     - Fixed. lc_res_array_narrow, lc_res_array_narrow_dummies,
+       lc_res_array_narrow_odd and lc_res_array_narrow_series.
+   * - P4, res_high_po at its shortest length
+     - lc_pair_one_finger and lc_res_array_single at l = 0.5 µm failed
+       P+poly.1a. The generator draws the body 0.16 µm shorter than l, so
+       0.34 µm against 0.35 µm.
+     - Resistor lengths under 0.51 µm are refused.
+     - Fixed. Both cells are signed off at l = 0.51 µm, and 0.5 µm is a
+       refusal test.
+   * - P5, fingers beyond the taps' latch-up reach
+     - lc_pair with w = 25 µm and nf = 4 failed LU.3, and a thick-oxide
+       mirror with w = 50 µm and nf = 2 failed LU.2, because the ring is the
+       cell's only tap.
+     - The ring drawing refuses any transistor whose diffusion lies 15 µm
+       or more from the centre line of the ring's licons. This distance
+       matched Magic's rule when drawn at the limit, clean at w = 9.81 µm
+       and failing LU.3 at 9.82 µm for four pair fingers.
+     - Fixed. lc_pair_wide_fingers and lc_mirror_thick_wide hold the
+       widest accepted fingers, and the next 0.01 µm is a refusal test.
+   * - P6, narrow long MiM units
+     - lc_mim_array with w = 2 µm and l = 30 µm failed via3.1 + 2·via3.4: a
+       via4 over a 1.6 µm wide top plate cut its MiM contact into slivers.
+     - The fix of P2 keeps every via4 off the MiM contact. Its first form
+       spaced the via pads 0.3 µm from the plates, which failed met4.5b on
+       plates wider than 3 µm, so the spacing is 0.4 µm.
+     - Fixed. lc_mim_array_narrow_tall.
+   * - P7, thick-oxide pair
+     - lc_pair accepted pfet_g5v0d10v5 and drew it in a thin-oxide n-well
+       ring, which failed diff/tap.19.
+     - The pair accepts pfet_01v8 and pfet_01v8_lvt only.
+     - Fixed. A refusal test.
 
 
 States
@@ -247,6 +401,10 @@ Partly exercised
 Not built yet. On the pending list.
    The part that the case concerns is not built and appears on the
    project's pending list. The rule applies when the part is designed.
+
+Fixed
+   The fix is in place, and the tests and sign-off runs named in the row
+   pass in this repository.
 
 A row changes state only when its covering testbench or run has been run in
 this repository. Its state then records the result of that run against the

@@ -6,7 +6,11 @@ The primitives are the matched structures from which the channel is built. Each 
 of its sizes in launchcells/ that returns a placed cell and, from the same sizes, a SPICE subcircuit
 in netlists/. Every device comes from Magic's sky130 device generators without a device-level guard
 ring. The cell draws its own ring, wiring and port labels, so that matched devices share one ring and
-one orientation. Sizes are in micrometres, and every coordinate lies on the 5 nm grid.
+one orientation. Sizes are in micrometres, and every coordinate lies on the 5 nm grid. Every device
+W and L lies on the 0.01 µm grid, because the generators draw each device about its centre on the
+5 nm grid and would draw any other size rounded. A size that a primitive cannot draw clean, or that
+the kit's models do not cover, is refused with a LayoutError that names its limit, by the layout
+function and the netlist writer alike, before Magic draws the cell. Accepted sizes lists the limits.
 
 All layouts are built by ``make`` into build/gds and signed off with
 ``signoff run signoff/primitives.toml``. The figures in this document come from that run and from
@@ -23,7 +27,10 @@ finger stripe of the bus's net. Gate buses run above or below the row and are re
 stubs from the bars. Dummy units are covered whole in metal1 and tied to the ring.
 
 Every cell is enclosed by one closed ring of tap, contacts, local interconnect and metal1. A p+ tap
-ring ties the substrate, and an n-well tap ring ties an n-well that covers its whole interior.
+ring ties the substrate, and an n-well tap ring ties an n-well that covers its whole interior. The
+ring is the cell's only tap, so every diffusion inside must lie less than 15 µm from the centre
+line of the ring's licons (LU.2, LU.3), which is the middle of the 0.6 µm tap band. The ring
+drawing measures this for every transistor and refuses fingers that reach farther.
 
 Degenerated pair
 ================
@@ -56,7 +63,7 @@ n-well, tied by the ring to WELL, which is also the followers' body.
      - Meaning
    * - device
      - pfet_01v8
-     - follower transistor
+     - follower transistor, pfet_01v8 or pfet_01v8_lvt
    * - w, l, nf
      - 7.5, 0.15, 4
      - finger width, length and fingers of one unit; a follower is four units, 120 µm wide
@@ -124,8 +131,7 @@ is tied to the input's drain beyond the row. The sources and the ring are VSS.
      - Meaning
    * - device
      - nfet_01v8
-     - unit transistor; nfet_g5v0d10v5 draws a thick-oxide mirror with a thick-oxide tap ring, which
-       is not in the sign-off configuration
+     - unit transistor; nfet_g5v0d10v5 draws a thick-oxide mirror with a thick-oxide tap ring
    * - w, l, nf
      - 5, 2, 2
      - finger width, length and fingers of one unit
@@ -155,8 +161,9 @@ Resistor array
 
 lc_res_array is a row of res_high_po segments of one width, joined in parallel by metal2 buses over
 both ends or in series as a serpentine, with dummy segments at both ends tied to the ring. The
-segment ends carry arrays of via1 cuts. The defaults suit the 50 Ω back-termination: ten
-5.73 µm segments in parallel are 57.3 µm wide in all.
+segment ends carry arrays of via1 cuts. The contact ends of a res_high_po_0p35 segment are only
+0.25 µm wide on metal1, so the via1 area over them is widened to one whole cut. The defaults suit
+the 50 Ω back-termination: ten 5.73 µm segments in parallel are 57.3 µm wide in all.
 
 .. list-table:: Ports of lc_res_array
    :header-rows: 1
@@ -178,7 +185,7 @@ segment ends carry arrays of via1 cuts. The defaults suit the 50 Ω back-termina
      - res_high_po_5p73
      - segment model, which sets the width
    * - l
-     - 7.545
+     - 7.55
      - segment length
    * - count
      - 10
@@ -190,7 +197,9 @@ segment ends carry arrays of via1 cuts. The defaults suit the 50 Ω back-termina
      - 1
      - dummy segments at each end
 
-The res_array bench gives 50.04 Ω at tt, 58.47 Ω at ss_hot and 41.79 Ω at ff_cold between A and B.
+The res_array bench gives 50.04 Ω at tt (``signoff sim signoff/primitives.toml res_array --corner tt``
+after the length was written as 7.55 µm, which Magic drew before), 58.47 Ω at ss_hot and 41.79 Ω at
+ff_cold between A and B.
 The sheet resistance of 319.8 Ω per square and the end resistance of 194.82 Ω·µm at each end, the
 values that Magic's sky130 resistor generator uses, give 489 Ω for one segment and 48.9 Ω for ten.
 
@@ -204,9 +213,16 @@ MiM array
 lc_mim_array holds two ratioed capacitors, A and B, built of equal cap_mim_m3_1 units in a core of
 rows by columns. The units of A and B are placed point-symmetrically about the centre of the core,
 so that both capacitors share one centroid, and the core is surrounded by a ring of dummy units. All
-units share one metal3 bottom plate, BOT. The top plates of A and B are joined by metal5 tracks over
-each core row, A to a spine on the left and B to a spine on the right. The dummies' top plates are
-tied to BOT.
+units share one metal3 bottom plate, BOT. The dummies' top plates are tied to BOT.
+
+The top plates of A and B are joined by metal5 tracks that run in the gaps between rows, one track
+in each gap. The gap below the first core row carries B, and the gaps above it carry A and B in
+turn, so that each core row reaches one capacitor above it and the other below it. Each unit is
+joined to the track of its capacitor by a via4 in the gap and a metal4 jog from its top plate. No
+via4 lies over the MiM contact, which a via4 would cut into slivers narrower than via3.1 allows. The
+A tracks end in a spine on the left and the B tracks in a spine on the right. The row pitch is at
+least the top plate's height plus a via4 pad and 0.4 µm of metal4 spacing (met4.5b) on each side,
+which adds 0.19 µm to the pitch of plates wider than 3 µm.
 
 .. list-table:: Default arrangement of the core
    :header-rows: 0
@@ -252,16 +268,200 @@ tied to BOT.
      - 4
      - units of A; the rest of the core is B
 
-The mim_array bench gives 341.5 fF for A and 662.7 fF for B at tt, a ratio of 1.940. The area
-capacitance of 2 fF/µm² and the perimeter capacitance of 0.19 fF/µm, the values that Magic's sky130
-capacitor generator uses, give 76.6 fF for one unit, so 306 fF and 613 fF for the units alone. The difference is the metal5
-tracks and spines, which add about the same to each capacitor and so pull the ratio below 2.
+The mim_array bench (``signoff sim signoff/primitives.toml mim_array --corner tt``) gives 340.1 fF
+for A and 662.2 fF for B at tt, a ratio of 1.947. The area capacitance of 2 fF/µm² and the
+perimeter capacitance of 0.19 fF/µm, the values that Magic's sky130 capacitor generator uses, give
+76.6 fF for one unit, so 306 fF and 613 fF for the units alone. The difference is the metal5
+tracks, spines and jogs, which add about the same to each capacitor and so pull the ratio below 2.
 
 Guard rings
 ===========
 
 lc_ring_p and lc_ring_n are the rings on their own, drawn around an empty box of 10 µm by 10 µm
 (RingSizes). Their single ports are SUB and WELL.
+
+Accepted sizes
+==============
+
+The limits on device sizes hold for every primitive that draws the device.
+
+.. list-table:: Device sizes
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Size
+     - Accepted
+     - Limit
+   * - transistor w, one finger
+     - 0.42 µm or more, on the 0.01 µm grid
+     - kit minimum; generators' grid
+   * - transistor l
+     - 0.15 µm (nfet_01v8, pfet_01v8), 0.35 µm (pfet_01v8_lvt) or 0.5 µm (nfet_g5v0d10v5,
+       pfet_g5v0d10v5) up to 20.2 µm, on the 0.01 µm grid
+     - kit minimum; the continuous model library that the benches load has no bin beyond 20.2 µm
+   * - transistor w·nf
+     - 100 µm or less
+     - the kit's ngspice model library has no bin beyond 100 µm of total width
+   * - transistor nf
+     - a whole number, 1 or more
+     -
+   * - res_high_po l
+     - 0.51 µm or more, on the 0.01 µm grid
+     - the generator draws the body 0.16 µm shorter than l, and P+poly.1a needs 0.35 µm
+   * - cap_mim_m3_1 w, l
+     - 2 to 30 µm, on the 0.01 µm grid
+     - kit minimum; the generator's largest
+
+.. list-table:: Sizes of each primitive
+   :header-rows: 1
+   :widths: 18 18 34 30
+
+   * - Primitive
+     - Size
+     - Accepted
+     - Limit
+   * - lc_pair
+     - device
+     - pfet_01v8, pfet_01v8_lvt
+     - the ring and well are thin-oxide; a thick-oxide pfet breaks diff/tap.19
+   * - lc_pair
+     - w
+     - 3.5 µm or more
+     - four 0.5 µm source and drain buses cross each finger
+   * - lc_pair
+     - w, nf
+     - every diffusion less than 15 µm from the ring's licons; at nf = 4, w up to 9.81 µm
+     - LU.3
+   * - lc_pair
+     - resistor
+     - any of the five res_high_po widths
+     -
+   * - lc_mirror_1to10
+     - device
+     - nfet_01v8, nfet_g5v0d10v5
+     -
+   * - lc_mirror_1to10
+     - w
+     - 3.4 µm or more
+     - the IN, OUT and VSS buses cross each finger
+   * - lc_mirror_1to10
+     - w, nf
+     - every diffusion less than 15 µm from the ring's licons; for nfet_g5v0d10v5 at nf = 2, w up to
+       25.56 µm
+     - LU.2
+   * - lc_mirror_1to10
+     - outputs
+     - a whole number, 1 or more
+     -
+   * - lc_res_array
+     - resistor
+     - any of the five res_high_po widths
+     -
+   * - lc_res_array
+     - count, dummies
+     - whole numbers, count 1 or more, dummies 0 or more
+     -
+   * - lc_res_array
+     - connection
+     - parallel or series
+     -
+   * - lc_mim_array
+     - rows, columns
+     - whole numbers, 1 or more
+     -
+   * - lc_mim_array
+     - a_units
+     - 1 to rows·columns − 1, and even unless rows and columns are both odd
+     - A and B must share the core's centre
+   * - lc_ring_p, lc_ring_n
+     - width, height
+     - each 0.27 µm or more, and width·height 0.14 µm² or more
+     - difftap.3 across the hole; m1.7, the area of a metal1 hole
+
+The latch-up limit depends on how far the arrangement of units places a diffusion from the ring, so
+the layout function measures it rather than holding w to a fixed number. A width refused at one
+finger count can often be drawn as more fingers of less width. The widths given for four pair
+fingers and two thick-oxide mirror fingers are the last accepted ones in tests/test_sizes.py, and
+the cells lc_pair_wide_fingers and lc_mirror_thick_wide hold them clean of Magic's LU.2 and LU.3.
+
+Cells at the edges
+==================
+
+Next to the defaults, signoff/primitives.toml signs off the cells below, built by ``make`` from the
+sizes in launchcells/cells.py. The first ten hold the sizes of three classes that failed DRC or LVS
+before their fixes. A size off the 0.01 µm grid is refused, so such a cell holds the size that
+Magic drew for it.
+
+.. list-table:: Extra cells of the primitives configuration
+   :header-rows: 1
+   :widths: 30 42 28
+
+   * - Cell
+     - Sizes
+     - Edge
+   * - lc_pair_grid_short
+     - w = 4.07, l = 0.18, nf = 4, res_high_po_1p41, resistor_l = 16.09
+     - just on the 0.01 µm grid
+   * - lc_pair_grid_wide
+     - w = 7.08, l = 0.31, nf = 6, res_high_po_1p41, resistor_l = 4.83
+     - just on the 0.01 µm grid
+   * - lc_mirror_grid
+     - nfet_01v8, w = 6.45, l = 0.19, nf = 2
+     - just on the 0.01 µm grid
+   * - lc_mim_array_short
+     - w = 5.11, l = 2.14, 3 by 3, 2 A units
+     - units near 2.2 µm long
+   * - lc_mim_array_short_wide
+     - w = 11.26, l = 2.4, 3 by 5, 14 A units
+     - units near 2.2 µm long
+   * - lc_mim_array_short_row
+     - w = 17.41, l = 2.18, 1 by 5, 2 A units
+     - units near 2.2 µm long, one row
+   * - lc_res_array_narrow
+     - res_high_po_0p35, l = 13.37, 10 in parallel, no dummies
+     - narrowest resistor
+   * - lc_res_array_narrow_dummies
+     - res_high_po_0p35, l = 17.66, 10 in parallel, 2 dummies
+     - narrowest resistor
+   * - lc_res_array_narrow_odd
+     - res_high_po_0p35, l = 15.85, 11 in parallel, 2 dummies
+     - narrowest resistor
+   * - lc_res_array_narrow_series
+     - res_high_po_0p35, l = 28.18, 9 in series, 2 dummies
+     - narrowest resistor, series
+   * - lc_pair_one_finger
+     - w = 3.5, l = 0.15, nf = 1, res_high_po_0p35, resistor_l = 0.51
+     - narrowest and shortest finger, one finger, shortest R_D
+   * - lc_pair_long
+     - w = 4, l = 20.2, nf = 1, res_high_po_5p73, resistor_l = 40
+     - longest L
+   * - lc_pair_lvt
+     - pfet_01v8_lvt, w = 5, l = 0.35, nf = 2
+     - low-threshold followers at their shortest L
+   * - lc_pair_wide_fingers
+     - w = 9.81, l = 0.15, nf = 4
+     - widest finger within the taps' reach at four fingers
+   * - lc_mirror_thick
+     - nfet_g5v0d10v5, w = 3.4, l = 0.5, nf = 1
+     - thick oxide, narrowest and shortest finger
+   * - lc_mirror_thick_wide
+     - nfet_g5v0d10v5, w = 25.56, l = 0.5, nf = 2
+     - widest finger within the taps' reach at two fingers
+   * - lc_res_array_single
+     - res_high_po_0p35, l = 0.51, one segment in series, no dummies
+     - shortest and narrowest segment, one segment
+   * - lc_mim_array_large
+     - w = 30, l = 30, 1 by 3, 1 A unit
+     - largest unit, one row
+   * - lc_mim_array_smallest
+     - w = 2, l = 2, 2 by 2, 2 A units
+     - smallest unit
+   * - lc_mim_array_narrow_tall
+     - w = 2, l = 30, 2 by 3, 2 A units
+     - narrowest top plate of the longest unit
+   * - lc_ring_p_small, lc_ring_n_small
+     - 0.27 µm by 0.52 µm
+     - smallest hole
 
 Checks
 ======
@@ -274,7 +474,8 @@ Checks
      - What it holds
    * - sign-off
      - ``signoff run signoff/primitives.toml``
-     - DRC, LVS, extraction, the mirror_ratio row at tt, ss_hot and ff_cold, and the ring_opened fault
+     - DRC, LVS and extraction of the defaults and of every cell at the edges, the mirror_ratio row at
+       tt, ss_hot and ff_cold, and the ring_opened fault
    * - ring check
      - ``make rings``
      - every ring is one closed loop of tap, contacts, local interconnect and metal1, and every
@@ -284,7 +485,7 @@ Checks
      - at most 100 µA per µm of width in each res_high_po segment
    * - rings without devices
      - ``make deviceless``
-     - lc_ring_p and lc_ring_n extract to their one port net and no device
+     - the four ring cells extract to their one port net and no device
 
-signoff's LVS refuses an analog cell whose schematic holds no device. The two ring cells therefore
+signoff's LVS refuses an analog cell whose schematic holds no device. The four ring cells therefore
 stay open in signoff/pending with a row that starts with 'tool:', and ``make deviceless`` stands in.

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from launchcells.cells import CELLS
 from launchcells.magic import LayoutError
 from launchcells.mirror import MirrorSizes, mirror_schematic
 from launchcells.netlist import Subckt
@@ -102,7 +103,7 @@ def test_mirror_netlist_follows_its_sizes():
 
 # committed netlists
 
-@pytest.mark.parametrize("name", ["lc_pair", "lc_mirror_1to10"])
+@pytest.mark.parametrize("name", sorted(CELLS))
 def test_committed_netlist_is_current(name, tmp_path):
     written = tmp_path / f"{name}.spice"
     subprocess.run([sys.executable, "-m", "launchcells", "netlist", name, str(written)], cwd=ROOT, check=True)

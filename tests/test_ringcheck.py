@@ -7,13 +7,14 @@ import klayout.db as db
 import pytest
 
 from launchcells import ringcheck
+from launchcells.cells import CELLS
 from launchcells.magic import run_magic
 from launchcells.ringcheck import CAPM, DIFF, LI1, LICON, MCON, METAL1, POLY, RPM, TAP
 from launchcells.rings import CONTACT_INSET, TAP_BAND, RingSizes, ring_layout
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "gds"
-BUILT_CELLS = ("lc_pair", "lc_mirror_1to10", "lc_res_array", "lc_mim_array", "lc_ring_p", "lc_ring_n")
+BUILT_CELLS = sorted(CELLS)
 
 # the ring as draw_ring paints it, in nm
 CUT = 170

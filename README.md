@@ -15,7 +15,7 @@ Each cell is a Python function of its sizes. It returns a placed layout, which l
 | lc_ring_p | closed p+ tap ring around a given box | SUB |
 | lc_ring_n | closed n-well tap ring around a given box | WELL |
 
-doc/primitives.rst describes each primitive, its sizes and its characterised figures. The channel, the sensor-bias sink and the level shifter are not built yet. signoff/pending lists every part of the specification that is not built or not met.
+launchcells/cells.py names every cell that `make` builds: the defaults above and, for each primitive, cells at the edges of its accepted sizes, which signoff/primitives.toml signs off with the defaults. A size that a primitive cannot draw clean, or that the kit's models do not cover, is refused before Magic runs. doc/primitives.rst describes each primitive, its sizes, their accepted ranges and its characterised figures. The channel, the sensor-bias sink and the level shifter are not built yet. signoff/pending lists every part of the specification that is not built or not met.
 
 ## Tools
 
