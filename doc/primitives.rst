@@ -221,8 +221,9 @@ turn, so that each core row reaches one capacitor above it and the other below i
 joined to the track of its capacitor by a via4 in the gap and a metal4 jog from its top plate. No
 via4 lies over the MiM contact, which a via4 would cut into slivers narrower than via3.1 allows. The
 A tracks end in a spine on the left and the B tracks in a spine on the right. The row pitch is at
-least the top plate's height plus a via4 pad and 0.4 µm of metal4 spacing (met4.5b) on each side,
-which adds 0.19 µm to the pitch of plates wider than 3 µm.
+least the top plate's height plus a via4 pad and 0.4 µm of metal4 spacing on each side, the spacing
+that met4.5b asks of plates wider than 3 µm. It is kept for every unit size, which makes the pitch
+0.19 µm longer than the unit and a 1 µm gap would.
 
 .. list-table:: Default arrangement of the core
    :header-rows: 0
@@ -307,7 +308,8 @@ The limits on device sizes hold for every primitive that draws the device.
      -
    * - res_high_po l
      - 0.51 µm or more, on the 0.01 µm grid
-     - the generator draws the body 0.16 µm shorter than l, and P+poly.1a needs 0.35 µm
+     - the generator draws the body 0.16 µm shorter than l (read from the .mag files that it wrote
+       for all five widths at l = 0.5, 0.51 and 0.52 µm), and P+poly.1a needs 0.35 µm
    * - cap_mim_m3_1 w, l
      - 2 to 30 µm, on the 0.01 µm grid
      - kit minimum; the generator's largest

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .magic import Box, Cell, LayoutError, nm, um
+from .magic import Box, Cell, LayoutError, device, nm, um
 from .netlist import Subckt
 
 TAP_BAND = 600
@@ -27,7 +27,7 @@ def reach(inner, box):
 
 def check_latchup(cell, inner):
     for instance in cell.instances:
-        if "diffusion" not in instance.geometry.terminals:
+        if device(instance.device).kind != "mosfet":
             continue
         distance = reach(inner, instance.terminals("diffusion")[0]) + TAP_BAND // 2
         if distance >= LATCHUP_REACH:
