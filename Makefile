@@ -13,6 +13,8 @@ MIM_ARRAYS = lc_mim_array lc_mim_array_short lc_mim_array_short_wide lc_mim_arra
 	lc_mim_array_smallest lc_mim_array_narrow_tall
 RINGS = lc_ring_p lc_ring_n lc_ring_p_small lc_ring_n_small
 CELLS = $(PAIRS) $(MIRRORS) $(RES_ARRAYS) $(MIM_ARRAYS) $(RINGS)
+# cells with a schematic and no layout yet
+SCHEMATICS = lc_opamp lc_bias
 CONFIGS = primitives channel sensor_bias
 
 # python sources of each cell, so that a change rebuilds only the cells it touches
@@ -22,14 +24,18 @@ $(foreach cell,$(MIRRORS),$(eval SOURCES_$(cell) = launchcells/rings.py launchce
 $(foreach cell,$(PAIRS),$(eval SOURCES_$(cell) = launchcells/rings.py launchcells/rows.py launchcells/pair.py))
 $(foreach cell,$(RES_ARRAYS),$(eval SOURCES_$(cell) = launchcells/rings.py launchcells/res_array.py))
 $(foreach cell,$(MIM_ARRAYS),$(eval SOURCES_$(cell) = launchcells/rings.py launchcells/mim_array.py))
+SOURCES_lc_opamp = launchcells/opamp.py
+SOURCES_lc_bias = launchcells/opamp.py launchcells/bias.py
 
-.PHONY: all test unit rings deviceless density signoff $(CELLS)
+.PHONY: all test unit rings deviceless density signoff $(CELLS) $(SCHEMATICS)
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: $(CELLS)
+all: $(CELLS) $(SCHEMATICS)
 
 $(CELLS): %: build/gds/%.gds netlists/%.spice
+
+$(SCHEMATICS): %: netlists/%.spice
 
 build/tcl/%.tcl: $(COMMON) $$(SOURCES_$$*)
 	$(PYTHON) -m launchcells tcl $* $@ build/gds/$*.gds

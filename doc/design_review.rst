@@ -12,12 +12,13 @@ of the design review, and the classes of primitive sizes that failed DRC or
 LVS. The items that the design review of the architecture found to be no
 fault are not listed.
 
-Only the primitives are built so far: the Tcl writer for Magic, the
+The primitives are built and signed off: the Tcl writer for Magic, the
 common-centroid degenerated pair, the 1:10 long-L mirror, the resistor and
 MiM arrays and the two guard rings, with the ring check and the resistor
-width check. None of the circuit parts that the findings R1 to R9, C1 to C3
-and F1 and F2 concern exists yet, so no covering testbench or run has been
-run for them.
+width check. The op amp and the bias exist as schematics, characterised at
+the five channel corners, and R3, R9 and C2 give those runs. The other
+circuit parts that the findings R1 to R9, C1 to C3 and F1 and F2 concern do
+not exist yet, so their covering testbenches have not been run.
 
 
 Findings of the design review
@@ -88,8 +89,15 @@ specification.
        capacitor removed, then the compensation_cap_dropped fault in the
        channel sign-off.
 
-       Not run yet. The op amp, the settle bench and the fault's patch do
-       not exist.
+       Run on the op-amp schematic with the opamp_step bench at all five
+       corners (doc/opamp_bias.rst, Results). Intact, settling is 8.90 to
+       11.64 ns with 68° or more of phase margin. Without Xcc2 (to the NMOS
+       cascode source) every corner rings past 97 ns. Without Xcc1 (to the
+       PMOS cascode source) settling is 7.63 to 11.78 ns, so the finding
+       holds for Xcc1. Four sizings of the pair at tt, ss_hot and sf show
+       that a larger Xcc1 slows the intact op amp past 14 ns before the
+       loop depends on it. Open: the fault's patch is not written, and it
+       can fail settling only by dropping Xcc2.
    * - R4, input range above the follower's headroom
      - The follower's source sits 0.80 to 0.90 V above its gate. At an
        input of 0.7 V the I_SF source leaves saturation at sf, tt and
@@ -181,8 +189,15 @@ specification.
      - The settle bench on the op-amp schematic at tt and ss_hot in the
        op-amp step, then the settling row on the extracted channel.
 
-       Not run yet. The op amp, the channel and the settle bench do not
-       exist.
+       Run on the op-amp schematic with the opamp_step bench. R_F·C_F is
+       1.158 ns at tt and 1.526 ns at ss_hot (32 % larger), a pole at
+       137 MHz and 104 MHz. Settling of the op-amp pair into the far-end
+       load is 10.67 ns at tt and 11.64 ns at ss_hot, and 8.90 to 11.33 ns
+       at the other corners. The loop's unity-gain frequency is 97 to
+       146 MHz, below three times the R_F·C_F pole, because C_F itself is in
+       the loop, and the settling figure is what the budget holds. Open:
+       the transconductor's output capacitance is not in this bench, and
+       the extracted settling row is not run.
 
 
 Cases from a second review
@@ -221,7 +236,13 @@ built.
      - A transient bench at every corner ramps AVDD from zero and then
        pulses PD. The bias and the output must recover within a stated
        time, and the start-up circuit must be disabled while PD is high.
-     - Not built yet. On the pending list.
+     - Built for lc_bias feeding lc_opamp (bias_startup bench, all five
+       corners, doc/opamp_bias.rst). Recovery takes 0.07 to 0.09 µs after
+       PD falls and is complete by the end of the ramp. With the start-up
+       injector removed the loop stays at zero current at every corner.
+       AVDD current with PD high is 0.001 to 3.2 µA. The start-up circuit's
+       pull-up is off and its drive held at VSS while PD is high. The
+       channel's startup bench is still on the pending list.
    * - C3, level shifter not tested at its worst supply and process
      - The pull-downs are weakest with slow NMOS and low DVDD, and the
        loads strongest with fast PMOS and high VDDIO. DVDD and VDDIO are

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from .cells import CELLS, known
+from .cells import CELLS, SCHEMATICS, known, netlist as schematic_of
 from .magic import DeviceCache, LayoutError
 
 
@@ -20,9 +20,11 @@ def main(argv=None):
     try:
         name = known(arguments.cell)
         if arguments.step == "tcl":
+            if name in SCHEMATICS:
+                raise LayoutError(f"{name} has a schematic only and no layout yet")
             CELLS[name].build(name, DeviceCache(arguments.cache)).write(arguments.script, arguments.gds)
         else:
-            CELLS[name].netlist(name).write(arguments.spice, "python -m launchcells netlist")
+            schematic_of(name).write(arguments.spice, "python -m launchcells netlist")
     except LayoutError as error:
         print(f"launchcells: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from functools import partial
 
-from . import mim_array, mirror, pair, res_array, rings
+from . import bias, mim_array, mirror, opamp, pair, res_array, rings
 from .magic import LayoutError
 from .mim_array import MimArraySizes
 from .mirror import MirrorSizes
@@ -91,7 +91,20 @@ CELLS = {
 }
 
 
+# cells with a schematic and no layout yet
+SCHEMATICS = {
+    "lc_opamp": partial(opamp.opamp_schematic, opamp.OpampSizes()),
+    "lc_bias": partial(bias.bias_schematic, bias.BiasSizes()),
+}
+
+
 def known(name):
-    if name not in CELLS:
-        raise LayoutError(f"unknown cell '{name}'; known: {', '.join(sorted(CELLS))}")
+    if name not in CELLS and name not in SCHEMATICS:
+        raise LayoutError(f"unknown cell '{name}'; known: {', '.join(sorted([*CELLS, *SCHEMATICS]))}")
     return name
+
+
+def netlist(name):
+    if name in SCHEMATICS:
+        return SCHEMATICS[name](name=name)
+    return CELLS[known(name)].netlist(name)

@@ -30,13 +30,15 @@ class Subckt:
     unconnected: tuple = ()
     elements: list = field(default_factory=list)
 
-    def mosfet(self, name, device_name, drain, gate, source, body, w, l, nf=1):
-        """One device of nf fingers, each w wide; the model takes the total width."""
+    def mosfet(self, name, device_name, drain, gate, source, body, w, l, nf=1, m=1):
+        """m devices of nf fingers, each finger w wide; the model takes the total width of one device."""
         if device(device_name).kind != "mosfet":
             raise LayoutError(f"{device_name} is not a transistor")
         generator_params(device_name, w=w, l=l, nf=nf)
+        if int(m) != m or m < 1:
+            raise LayoutError(f"{name}: the multiplier must be a whole number of at least 1, not {m}")
         self.elements.append(Element(name, KIT_PREFIX + device_name, (drain, gate, source, body),
-                                     {"W": w * nf, "L": l, "nf": nf, "m": 1}))
+                                     {"W": w * nf, "L": l, "nf": nf, "m": m}))
 
     def resistor(self, name, device_name, first, second, body, l):
         if device(device_name).kind != "resistor":

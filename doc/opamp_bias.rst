@@ -1,0 +1,399 @@
+===============
+Op amp and bias
+===============
+
+The op amp (lc_opamp) is the transresistance stage of each instrumentation amplifier. It forces the
+transconductor's output current through R_F and drives its output through the 50 Ω
+back-termination into the far-end load. The bias (lc_bias) sets one reference current and sinks a
+copy of it from each stage of the channel. Both exist as schematics only. Their netlists in
+netlists/ are written by ``python -m launchcells netlist`` from the sizes in launchcells/opamp.py
+and launchcells/bias.py, and every element is a kit device.
+
+The figures below come from two characterisation benches of signoff/channel.toml, run on the
+schematics at the five channel corners:
+
+.. code-block:: sh
+
+   signoff sim signoff/channel.toml opamp_step --schematic --corner CORNER
+   signoff sim signoff/channel.toml bias_startup --schematic --corner CORNER
+
+No row of the specification holds these figures. ``signoff run signoff/channel.toml`` does not run
+the two benches, because no row uses them.
+
+Op amp
+======
+
+The op amp is a folded cascode with an NMOS input pair and a class-AB common-source output stage
+in the Monticelli scheme. The input pair M1 and M2 folds into the PMOS sources M5 and M6. The PMOS
+cascodes M7 and M8 feed two branches that end in the NMOS cascodes M11 and M12 and the mirror M9
+and M10. The left branch carries a floating current source (MFP, MFN), and the right branch carries
+the class-AB control (MABP, MABN) between the two output gates gp and gn. The gates of the floating
+devices are set by two replica diode stacks, MR1 over MR2 from AVDD and MR6 under MR5 from VSS. Each
+stack repeats an output device and a floating device at the same current density, so the translinear
+loop of each stack sets the quiescent current of its output device to 34 times the stack's 10 µA.
+
+INM drives the folding node of the mirrored branch, so the output inverts INM. All local bias
+voltages are made from the IBIAS current, which enters a PMOS diode (MB0) and is mirrored to the
+tail, the cascode gates and the replica stacks.
+
+Compensation is split between two cap_mim_m3_1 capacitors from OUT to the low-impedance source
+nodes of the two output-side cascodes. Xcc1 goes to the source of the PMOS cascode M8 (node fb), and
+Xcc2 to the source of the NMOS cascode M12 (node sb). No high-impedance node carries a compensation
+capacitor. The bottom plate of each capacitor is on OUT, which is driven hard, and the top plate on
+the cascode source.
+
+The PMOS output device, its replica and the floating PMOS devices are pfet_01v8_lvt. With the
+standard pfet_01v8 the PMOS replica stack needs two source-gate voltages near 1 V each, which do
+not fit under 1.8 V.
+
+PD high turns the op amp off. A local inverter makes its complement, and switches pull IBIAS, the
+PMOS cascode gate, the PMOS floating gate and gp to AVDD, and the tail and NMOS cascode gates, the
+NMOS floating gate and gn to VSS. The output is then undriven.
+
+.. list-table:: Ports of lc_opamp
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - INP
+     - non-inverting input, VOCM in the channel
+   * - INM
+     - inverting input, the transconductor's output and the bottom of R_F
+   * - OUT
+     - output, into the back-termination
+   * - IBIAS
+     - bias current input, 10 µA drawn out of the port by the bias
+   * - PD
+     - power-down, active high
+   * - AVDD, VSS
+     - supply and ground; NMOS bodies at VSS, PMOS wells at AVDD
+
+.. list-table:: Sizes of lc_opamp (OpampSizes); W per finger, L, fingers, in µm
+   :header-rows: 1
+
+   * - Size
+     - Devices
+     - W, L, nf
+     - Current at tt
+   * - pair
+     - M1, M2
+     - 8, 0.15, 4
+     - 60 µA each
+   * - tail
+     - MT
+     - 8, 1, 6
+     - 120 µA
+   * - source
+     - M5, M6
+     - 6, 0.5, 8
+     - 103 µA each
+   * - pcascode
+     - M7, M8
+     - 5, 0.15, 8
+     - 43 µA each
+   * - ncascode, sink
+     - M11, M12 and M9, M10
+     - 4, 0.25, 2 and 4, 0.5, 3
+     - 43 µA each
+   * - float_p, float_n
+     - MFP, MABP (lvt) and MFN, MABN
+     - 2, 0.35, 3 and 1, 0.25, 3
+     - share the branch current
+   * - out_p, out_n
+     - MOP (lvt) and MON
+     - 8.5, 0.35, 10 and 5, 0.15, 6
+     - 387 µA and 383 µA
+   * - replica_out_p, replica_out_n
+     - MR1 (lvt) and MR6
+     - 2.5, 0.35, 1 and 0.88, 0.15, 1
+     - 10 µA
+   * - replica_float_p, replica_float_n
+     - MR2 (lvt) and MR5
+     - 2, 0.35, 1 and 1, 0.25, 1
+     - 10 µA
+   * - bias_p, bias_n
+     - MB0, MB1, MB5, MR4 and MB2, MB3, MR3
+     - 4, 0.5, 1 and 4, 1, 1
+     - 10 µA each
+   * - bias_pcascode, bias_ncascode
+     - MB4 and MB6
+     - 0.42, 0.25, 1 and 0.5, 1, 1
+     - 10 µA each
+   * - cc1, cc2
+     - Xcc1, Xcc2
+     - 8 × 8 and 21 × 21
+     - 0.14 pF and 0.90 pF at tt
+
+The currents at tt are from the operating point of a follower connected into 100 Ω
+(``signoff sim signoff/channel.toml opamp_op --schematic --corner tt``).
+
+Bias
+====
+
+The reference is a self-biased beta multiplier. The diode MN1 and four parallel devices MN2 of the
+same size, with the res_high_po_1p41 resistor RS (35.5 µm long) in their common source, set the
+current. The PMOS mirror MP1 and MP2 closes the loop. Four NMOS sinks of the diode's size take the
+reference current from IOPA, IOPB, IGMA and IGMB, one for each stage of the channel.
+
+The loop also rests at zero current. The start-up circuit is a long PMOS pull-up MSU1 (0.42 µm by
+20 µm) against the NMOS MSU2, whose gate is the reference's nbias. While nbias is low, node kick
+rises and the injector MSU3 pulls the PMOS gates down until the loop conducts. Then MSU2 holds kick
+near VSS and MSU3 is off, and the pull-up draws under 1 µA.
+
+PD high turns the pull-up off, holds kick at VSS, pulls the PMOS gates of the loop to AVDD and nbias
+to VSS. Every output then sinks only leakage.
+
+.. list-table:: Ports of lc_bias
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - IOPA, IOPB
+     - 10 µA sinks for the two op amps' IBIAS
+   * - IGMA, IGMB
+     - 10 µA sinks for the two transconductors
+   * - PD
+     - power-down, active high
+   * - AVDD, VSS
+     - supply and ground
+
+.. list-table:: Sizes of lc_bias (BiasSizes); W, L in µm
+   :header-rows: 1
+
+   * - Size
+     - Devices
+     - Value
+   * - diode, ratio
+     - MN1, MN2
+     - 4 × 2, four MN2 in parallel
+   * - mirror
+     - MP1, MP2
+     - 4 × 2
+   * - resistor, resistor_l
+     - RS
+     - res_high_po_1p41, 35.5
+   * - startup_pullup, startup_sense, startup_inject
+     - MSU1, MSU2, MSU3
+     - 0.42 × 20, 1 × 1, 1 × 0.5
+   * - output
+     - MO_IOPA, MO_IOPB, MO_IGMA, MO_IGMB
+     - 4 × 2
+
+Benches
+=======
+
+The step bench (benches/opamp_step.sp) holds two op amps in the channel's transresistance
+configuration. INP of each is at VOCM (0.9 V), and an ideal current source stands in for each
+transconductor. The two currents step in antiphase between −55 µA and +55 µA (1.1 mS times a
+100 mV step) with 0.5 ns edges. R_F is a res_high_po_1p41 segment 14.5 µm long, about 3.6 kΩ at the
+gain-4 tap, and C_F is a 12.5 µm square cap_mim_m3_1 across it. Each output drives ten
+res_high_po_5p73 segments in parallel (the back-termination as lc_res_array draws it), and the two
+far ends are joined by 100 Ω with 6 pF to ground on each. The transconductor's own output
+capacitance is not in this bench.
+
+The bench prints these figures:
+
+* settling_ns, the larger of settling_rise_ns and settling_fall_ns, each the time from the input's
+  50 % point until the far-end differential output stays within 0.1 % of its step of its final
+  value. Because the two halves are mirror images, the two edges give the same figure.
+* settling_ns_without_c1 and settling_ns_without_c2, the same with Xcc1 or Xcc2 of both op amps made
+  negligible (1e-18 F). An edge that has not settled by the end of its window counts as 98 ns.
+* phase_margin_deg, the smaller of pm_dm and pm_cm, the margins of the loop broken at both inverting
+  inputs in antiphase (differential mode) and in phase (common mode). ugf_mhz and ugf_cm_mhz are the
+  unity-gain frequencies of those loops. Each loop gain is found by double injection, a series
+  voltage probe and a shunt current probe at the break, which gives the exact return ratio with the
+  gate and the feedback network loading each other.
+* dc_gain_db, the differential loop gain at 10 kHz, which is the op amp's gain into its channel load
+  because the feedback factor is one at low frequency.
+* iq_ma and noise_nv_1mhz, from a third op amp connected as a follower into the same load, its
+  supply current with 10 µA into IBIAS and its input-referred noise density at 1 MHz.
+* rf_kohm, cf_ff and rf_cf_ns, R_F from the operating point and C_F from the device.
+
+The start-up bench (benches/bias_startup.sp) feeds lc_opamp from lc_bias. AVDD rises from zero in
+1 µs with PD low, PD is high from 6 µs to 11 µs, and the run ends at 20 µs. VOCM follows AVDD at
+half its value, and the transconductor's current (55 µA at VOFF + 50 mV) follows AVDD in
+proportion. The op amp drives R_F and C_F as above into 50 Ω, 50 Ω to VOCM and 6 pF. The bench
+prints recover_us, the larger of recover_ramp_us (from the end of the ramp) and recover_pd_us (from
+the fall of PD), each the time until the op amp's bias current and its output stay within 1 % of
+their values at the end of that phase. pd_current_ua is the mean AVDD current of the bias and the op
+amp from 9 µs to 10.9 µs. recover_us_without_startup repeats the run with MSU3 multiplied by 1e-9
+and judges it against the intact run's final values; 99 means that it never came within 1 %.
+iref_ua and bias_ua are the reference current and the bias cell's own AVDD current before PD.
+
+Both benches set reltol to 1e-5. At the default of 1e-3 the 10 µA reference current wandered by
+about 3 % from one solution to the next, which is wider than the 1 % band.
+
+Results
+=======
+
+.. list-table:: Op amp and bias on the schematic, from the two commands above at each corner
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf
+     - fs
+   * - settling_ns, both edges
+     - 10.67
+     - 11.64
+     - 8.90
+     - 9.45
+     - 11.33
+   * - settling_ns_without_c1
+     - 8.34
+     - 11.78
+     - 7.63
+     - 9.25
+     - 9.72
+   * - settling_ns_without_c2
+     - 98.00
+     - 97.80
+     - 98.00
+     - 98.00
+     - 98.00
+   * - pm_dm, degrees
+     - 76.2
+     - 78.0
+     - 72.6
+     - 77.2
+     - 75.2
+   * - pm_cm, degrees
+     - 75.7
+     - 78.9
+     - 68.0
+     - 76.5
+     - 74.7
+   * - ugf_mhz (differential)
+     - 114
+     - 97
+     - 146
+     - 116
+     - 108
+   * - dc_gain_db
+     - 41.5
+     - 44.9
+     - 39.5
+     - 41.3
+     - 41.2
+   * - iq_ma, one op amp
+     - 0.650
+     - 0.628
+     - 0.753
+     - 0.579
+     - 0.687
+   * - noise_nv_1mhz, nV/√Hz
+     - 30.0
+     - 30.6
+     - 29.8
+     - 30.4
+     - 29.8
+   * - rf_cf_ns
+     - 1.158
+     - 1.526
+     - 0.850
+     - 1.158
+     - 1.158
+   * - recover_us
+     - 0.078
+     - 0.086
+     - 0.070
+     - 0.078
+     - 0.079
+   * - recover_us_without_startup
+     - 99
+     - 99
+     - 99
+     - 99
+     - 99
+   * - pd_current_ua
+     - 0.073
+     - 0.176
+     - 0.010
+     - 0.001
+     - 3.203
+   * - iref_ua
+     - 9.93
+     - 9.57
+     - 10.00
+     - 9.86
+     - 9.99
+   * - bias_ua
+     - 20.6
+     - 19.7
+     - 21.0
+     - 20.4
+     - 20.7
+
+The targets of the plan for this step are met with these exceptions:
+
+* The op amp's quiescent current stays under 0.8 mA and the bias's own current under 0.2 mA at
+  every corner. The start-up circuit recovers in well under 5 µs, and without it the loop stays at
+  zero current at every corner, so the bench catches a missing start-up circuit.
+* pd_current_ua is largest at fs, where the wide pfet_01v8_lvt output device leaks with its gate at
+  AVDD. The channel has two op amps, so their share of the channel's 10 µA limit at fs is about
+  two thirds.
+* Removing Xcc2 takes settling past 20 ns at every corner, but removing Xcc1 does not (see below).
+
+Split compensation and the dropped-capacitor fault
+==================================================
+
+The two capacitors do not act alike. Xcc2 closes the compensating loop around the NMOS output
+device, which has the larger transconductance (about 5 mS against 3 mS for the PMOS at tt), through
+the NMOS cascode into gn. Xcc1 acts through the PMOS cascode on gp, and gp reaches gn only through
+the floating class-AB control, a path of a few kΩ at the branch current of 43 µA. This explanation is
+reasoned from the operating point and the runs below, and no run separates the two paths. Without
+Xcc2 the loop rings or oscillates. Without Xcc1 the NMOS path keeps the loop stable, and it settles
+within 0.2 ns of the intact op amp at ss_hot and faster at the other corners.
+
+Four sizings of the pair were run at tt, ss_hot and sf with all other sizes as above, by
+``signoff sim`` of the step bench on the schematic written from each sizing. Settling is in ns.
+
+.. list-table:: Settling with each split capacitor removed, over four sizings (cc1, cc2 as MiM sides in µm)
+   :header-rows: 1
+
+   * - Sizing
+     - Corner
+     - Intact
+     - Without Xcc1
+     - Without Xcc2
+   * - 8, 21 (chosen)
+     - tt, ss_hot, sf
+     - 10.67, 11.64, 9.45
+     - 8.34, 11.78, 9.25
+     - 98.00, 97.80, 98.00
+   * - 6, 17
+     - tt, ss_hot, sf
+     - 7.94, 11.11, 8.47
+     - 8.75, 10.73, 8.39
+     - 98, 98, 98
+   * - 20, 10
+     - tt, ss_hot, sf
+     - 17.38, 20.43, 16.08
+     - 11.11, 11.46, 9.49
+     - 98, 49.44, 98
+   * - 24, 15
+     - tt, ss_hot, sf
+     - 22.90, 26.81, 21.19
+     - 8.44, 10.24, 8.08
+     - 98, 54.08, 98
+
+A larger Xcc1 slows the intact op amp past the 14 ns budget long before the loop comes to depend on
+it, and the op amp without Xcc1 then settles faster than the intact one. No sizing of the two
+capacitors meets the intact budget and fails without Xcc1. The compensation_cap_dropped fault of the
+channel will therefore fail settling only if its patch drops Xcc2, and removing Xcc1 is a weakness
+that the planted fault cannot show. The fault stays on the pending list with this finding until the
+channel's settle bench runs it.
+
+Checks of the step bench
+========================
+
+tests/test_opamp.py runs the step bench at tt with an ideal one-pole op amp (gain 10⁴, pole at
+300 kHz) in place of lc_opamp. R_F and C_F agree within 5 % with the kit's model cards
+(rcon + L·rsheet of res_high_po_1p41 and camimc·W·L + cpmimc·2(W + L) of the MiM). With the ideal
+op amp the closed loop is first-order in R_F·C_F, and both edges settle within 10 % of the
+first-order time for a 0.5 ns ramp, 8.0 ns against 8.22 ns from the bench. With one edge given a
+3 ns ramp, in either order, settling_ns follows the slower edge. The same tests check that each
+schematic holds only kit devices and that the two compensation capacitors are separate named
+instances on the nodes given above.

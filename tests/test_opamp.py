@@ -1,0 +1,184 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from launchcells.bias import BIAS_PORTS, bias_schematic
+from launchcells.magic import LayoutError
+from launchcells.opamp import OPAMP_PORTS, OpampSizes, Size, opamp_schematic
+from test_netlist import read_spice
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+COMBINED = PDK_ROOT / "sky130A/libs.tech/combined"
+LIBRARY = PDK_ROOT / "sky130A/libs.ref/sky130_fd_pr/spice"
+
+
+# schematics
+
+def test_opamp_netlist():
+    ports, elements = read_spice(opamp_schematic().spice())
+    assert ports == list(OPAMP_PORTS)
+    assert all(one.model.startswith("sky130_fd_pr__") for one in elements)
+
+    # two split capacitors, each its own MiM from a cascode source to OUT
+    capacitors = {one.name: one for one in elements if one.model.endswith("cap_mim_m3_1")}
+    assert set(capacitors) == {"Xcc1", "Xcc2"}
+    assert capacitors["Xcc1"].nets == ("fb", "OUT")
+    assert capacitors["Xcc2"].nets == ("sb", "OUT")
+
+    # the class-AB output and the devices that the PD switches hold off
+    by_name = {one.name: one for one in elements}
+    assert by_name["Xmop"].nets == ("OUT", "gp", "AVDD", "AVDD")
+    assert by_name["Xmon"].nets == ("OUT", "gn", "VSS", "VSS")
+    pulled = {one.nets[0] for one in elements if re.fullmatch(r"Xmpd\d", one.name)}
+    assert pulled == {"IBIAS", "vbpc", "vfp", "vbn", "vbnc", "vfn", "gp", "gn"}
+
+
+def test_opamp_multiplier_refused():
+    with pytest.raises(LayoutError, match="multiplier"):
+        opamp_schematic(OpampSizes(out_n=Size(5, 0.15, 6, m=0)))
+
+
+def test_opamp_off_grid_refused():
+    with pytest.raises(LayoutError, match="grid"):
+        opamp_schematic(OpampSizes(cc1=12.005))
+
+
+def test_bias_netlist():
+    ports, elements = read_spice(bias_schematic().spice())
+    assert ports == list(BIAS_PORTS)
+    assert all(one.model.startswith("sky130_fd_pr__") for one in elements)
+    by_name = {one.name: one for one in elements}
+
+    # four degenerated devices against one diode, the resistor in their sources
+    degenerated = [one for one in elements if one.name.startswith("Xmn2_")]
+    assert len(degenerated) == 4
+    assert {one.nets for one in degenerated} == {("pbias", "nbias", "rs", "VSS")}
+    assert by_name["Xrs"].nets == ("rs", "VSS", "VSS")
+
+    # the start-up injector pulls pbias down, and PD holds its drive low
+    assert by_name["Xmsu3"].nets == ("pbias", "kick", "VSS", "VSS")
+    assert by_name["Xmpd3"].nets == ("kick", "PD", "VSS", "VSS")
+
+
+# the step bench with an ideal one-pole op amp, against a first-order hand calculation
+
+IDEAL_OPAMP = """
+.subckt lc_opamp INP INM OUT IBIAS PD AVDD VSS
+Gin 0 x INP INM 1m
+Rx x 0 10meg
+Cx x 0 53f
+Eout OUT 0 x 0 1
+Xcc1 OUT c1 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1
+Rc1 c1 0 1meg
+Xcc2 OUT c2 sky130_fd_pr__cap_mim_m3_1 W=21 L=21 MF=1
+Rc2 c2 0 1meg
+Rb IBIAS 0 1meg
+.ends lc_opamp
+"""
+
+
+def model_parameter(path, name):
+    found = re.search(rf"\b{name}\s*=\s*([-+0-9.e]+)", Path(path).read_text())
+    if not found:
+        raise AssertionError(f"{name} is not in {path}")
+    return float(found.group(1))
+
+
+def tt_header():
+    continuous = COMBINED / "continuous"
+    lines = [f".param {name}" for name in ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1",
+                                           "mismatch_factor=1")]
+    lines += [f".include {continuous / name}.spice" for name in (
+        "parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global", "models_fet",
+        "models_resistors", "models_capacitors")]
+    lines += [f".include {COMBINED / 'corners/tt.spice'}",
+              f".include {COMBINED / 'rescap/res_typical__cap_typical.spice'}",
+              f".include {COMBINED / 'rescap/res_typical__cap_typical__lin.spice'}",
+              ".temp 27", ".param vdd=1.8", ".param vddio=3.3"]
+    return "\n".join(lines) + "\n"
+
+
+def first_order_settling(tau, ramp):
+    # a first-order response to a ramp of length tr leaves (tau/tr)(e^(tr/tau) - 1)·e^(-t/tau) of the step
+    # at t after the ramp starts; the bench counts from the ramp's midpoint
+    return tau * math.log(1000 * tau / ramp * (math.exp(ramp / tau) - 1)) - ramp / 2
+
+
+def run_ideal_step(tmp_path, pulses=None):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    text = (ROOT / "benches/opamp_step.sp").read_text()
+    for old, new in (pulses or {}).items():
+        assert old in text
+        text = text.replace(old, new)
+    bench = text.splitlines(keepends=True)
+    deck = bench[0] + tt_header() + IDEAL_OPAMP + "".join(bench[1:])
+    (tmp_path / "step.sp").write_text(deck)
+
+    # the kit's combined models need HSPICE compatibility, as signoff sets it
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    result = subprocess.run(["ngspice", "-b", "step.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=600)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = ([-+0-9.e]+)", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    if result.returncode != 0 or "settling_ns" not in figures or "rf_cf_ns" not in figures:
+        pytest.fail(f"the step bench did not run: {result.stderr[-2000:]}")
+    return figures
+
+
+@pytest.fixture(scope="module")
+def ideal_step(tmp_path_factory):
+    return run_ideal_step(tmp_path_factory.mktemp("ideal_step"))
+
+
+def test_feedback_network_against_model_card(ideal_step):
+    # R_F = rcon + L·rsheet and C_F = camimc·W·L + cpmimc·2(W + L), as the kit's model cards give them
+    resistor = LIBRARY / "sky130_fd_pr__res_high_po_1p41.model.spice"
+    capacitance = COMBINED / "rescap/res_typical__cap_typical__lin.spice"
+    rf = model_parameter(resistor, "rcon") + 14.5 * model_parameter(resistor, "rsheet")
+    cf = model_parameter(capacitance, "camimc") * 12.5 ** 2 + model_parameter(capacitance, "cpmimc") * 4 * 12.5
+    assert ideal_step["rf_kohm"] * 1e3 == pytest.approx(rf, rel=0.05)
+    assert ideal_step["cf_ff"] * 1e-15 == pytest.approx(cf, rel=0.05)
+    assert ideal_step["rf_cf_ns"] * 1e-9 == pytest.approx(rf * cf, rel=0.08)
+
+
+def test_settling_against_first_order(ideal_step):
+    expected = first_order_settling(ideal_step["rf_cf_ns"], 0.5)
+    assert ideal_step["settling_rise_ns"] == pytest.approx(expected, rel=0.1)
+    assert ideal_step["settling_fall_ns"] == pytest.approx(expected, rel=0.1)
+    assert ideal_step["settling_ns"] == max(ideal_step["settling_rise_ns"], ideal_step["settling_fall_ns"])
+
+    # the ideal op amp has no split capacitors in its loop, so removing them changes nothing
+    assert ideal_step["settling_ns_without_c1"] == pytest.approx(ideal_step["settling_ns"], rel=0.02)
+    assert ideal_step["settling_ns_without_c2"] == pytest.approx(ideal_step["settling_ns"], rel=0.02)
+
+
+# one edge made slower by a longer ramp, with its 50 % point kept, in both orders
+SLOW_FALL = {"pulse(-55u 55u 19.75n 0.5n 0.5n 99.5n 400n)": "pulse(-55u 55u 19.75n 0.5n 3n 98.25n 400n)",
+             "pulse(55u -55u 19.75n 0.5n 0.5n 99.5n 400n)": "pulse(55u -55u 19.75n 0.5n 3n 98.25n 400n)"}
+SLOW_RISE = {"pulse(-55u 55u 19.75n 0.5n 0.5n 99.5n 400n)": "pulse(-55u 55u 18.5n 3n 0.5n 98.25n 400n)",
+             "pulse(55u -55u 19.75n 0.5n 0.5n 99.5n 400n)": "pulse(55u -55u 18.5n 3n 0.5n 98.25n 400n)"}
+
+
+@pytest.mark.parametrize("pulses, slow", [(SLOW_FALL, "fall"), (SLOW_RISE, "rise")], ids=["fall", "rise"])
+def test_settling_takes_the_slower_edge(tmp_path, pulses, slow):
+    figures = run_ideal_step(tmp_path, pulses)
+    fast = "rise" if slow == "fall" else "fall"
+    tau = figures["rf_cf_ns"]
+    assert figures[f"settling_{slow}_ns"] == pytest.approx(first_order_settling(tau, 3), rel=0.1)
+    assert figures[f"settling_{fast}_ns"] == pytest.approx(first_order_settling(tau, 0.5), rel=0.1)
+    assert figures["settling_ns"] == figures[f"settling_{slow}_ns"]
+
+
+def test_missing_opamp_fails(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="did not run"):
+        run_ideal_step(tmp_path, {"Xa vocm ia oa iba pd avdd vss lc_opamp": "Xa vocm ia oa iba pd avdd vss nokit_opamp"})

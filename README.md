@@ -15,7 +15,7 @@ Each cell is a Python function of its sizes. It returns a placed layout, which l
 | lc_ring_p | closed p+ tap ring around a given box | SUB |
 | lc_ring_n | closed n-well tap ring around a given box | WELL |
 
-launchcells/cells.py names every cell that `make` builds: the defaults above and, for each primitive, cells at the edges of its accepted sizes, which signoff/primitives.toml signs off with the defaults. A size that a primitive cannot draw clean, or that the kit's models do not cover, is refused before Magic runs. doc/primitives.rst describes each primitive, its sizes, their accepted ranges and its characterised figures. The channel, the sensor-bias sink and the level shifter are not built yet. signoff/pending lists every part of the specification that is not built or not met.
+launchcells/cells.py names every cell that `make` builds: the defaults above and, for each primitive, cells at the edges of its accepted sizes, which signoff/primitives.toml signs off with the defaults. A size that a primitive cannot draw clean, or that the kit's models do not cover, is refused before Magic runs. doc/primitives.rst describes each primitive, its sizes, their accepted ranges and its characterised figures. The op amp (lc_opamp) and the bias (lc_bias) exist as schematics, written by launchcells/opamp.py and launchcells/bias.py and characterised by the opamp_step, opamp_op and bias_startup benches of signoff/channel.toml, as doc/opamp_bias.rst describes. The channel, the sensor-bias sink and the level shifter are not built yet. signoff/pending lists every part of the specification that is not built or not met.
 
 ## Tools
 
@@ -55,5 +55,5 @@ The own checks can also be run alone:
 | netlists/ | SPICE subcircuits, written by `python -m launchcells netlist` |
 | benches/ | ngspice benches |
 | signoff/ | configurations, copies of the locked limits, the pending list |
-| doc/ | design review table, primitives |
+| doc/ | design review table, primitives, op amp and bias |
 | tests/ | pytest tests, own inputs in tests/cases, outside files in tests/fixtures, fault patches in tests/faults |
