@@ -393,7 +393,8 @@ tests/test_opamp.py runs the step bench at tt with an ideal one-pole op amp (gai
 300 kHz) in place of lc_opamp. R_F and C_F agree within 5 % with the kit's model cards
 (rcon + L·rsheet of res_high_po_1p41 and camimc·W·L + cpmimc·2(W + L) of the MiM). With the ideal
 op amp the closed loop is first-order in R_F·C_F, and both edges settle within 10 % of the
-first-order time for a 0.5 ns ramp, 8.0 ns against 8.22 ns from the bench. With one edge given a
+first-order time for a 0.5 ns ramp. In one run of run_ideal_step from tests/test_opamp.py outside
+pytest the formula gave 8.01 ns and the bench 8.22 ns. With one edge given a
 3 ns ramp, in either order, settling_ns follows the slower edge. The same tests check that each
 schematic holds only kit devices and that the two compensation capacitors are separate named
 instances on the nodes given above.
