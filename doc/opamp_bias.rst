@@ -386,8 +386,8 @@ channel will therefore fail settling only if its patch drops Xcc2, and removing 
 that the planted fault cannot show. The fault stays on the pending list with this finding until the
 channel's settle bench runs it.
 
-Checks of the step bench
-========================
+Checks of the benches
+=====================
 
 tests/test_opamp.py runs the step bench at tt with an ideal one-pole op amp (gain 10⁴, pole at
 300 kHz) in place of lc_opamp. R_F and C_F agree within 5 % with the kit's model cards
@@ -398,3 +398,9 @@ pytest the formula gave 8.01 ns and the bench 8.22 ns. With one edge given a
 3 ns ramp, in either order, settling_ns follows the slower edge. The same tests check that each
 schematic holds only kit devices and that the two compensation capacitors are separate named
 instances on the nodes given above.
+
+The same file runs the start-up bench at tt with behavioural stand-ins for lc_bias and lc_opamp whose
+bias current and output recover with single time constants. recover_pd_us comes within 5 % of the
+slower of the two first-order recoveries, and recover_ramp_us within 10 %, with either signal the
+slower one. The run without the start-up injector gives 99, and a cell instance with missing ports
+makes the test fail.

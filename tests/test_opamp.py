@@ -182,3 +182,77 @@ def test_settling_takes_the_slower_edge(tmp_path, pulses, slow):
 def test_missing_opamp_fails(tmp_path):
     with pytest.raises(pytest.fail.Exception, match="did not run"):
         run_ideal_step(tmp_path, {"Xa vocm ia oa iba pd avdd vss lc_opamp": "Xa vocm ia oa iba pd avdd vss nokit_opamp"})
+
+
+# the start-up bench with behavioural stand-ins whose recoveries are single time constants
+
+def startup_models(iref_tau_us, out_tau_us):
+    # Xmsu3 stands where the bench finds the start-up injector; with its multiplier at 1e-9 the
+    # stand-in's drive drops below a part in a thousand and the current never returns. It is fed from
+    # its own source, so that the AVDD current in power-down stays that of the stand-ins alone.
+    return f"""
+.subckt lc_bias IOPA IOPB IGMA IGMB PD AVDD VSS
+Bfeed feed VSS V=v(AVDD)
+Vm feed m 0
+Xmsu3 m m VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 m=1
+Bdrive x0 VSS V=v(AVDD)/1.8*(1-v(PD)/1.8)*min(1, i(Vm)*1e6)
+Rx x0 x 1k
+Cx x VSS {iref_tau_us * 1e-9:g}
+Bsink IOPA VSS I=10u*v(x)
+.ends lc_bias
+
+.subckt lc_opamp INP INM OUT IBIAS PD AVDD VSS
+Rb AVDD IBIAS 10k
+Bdrive y0 VSS V=v(AVDD)/1.8*(1-v(PD)/1.8)
+Ry y0 y 1k
+Cy y VSS {out_tau_us * 1e-9:g}
+Bout OUT VSS V=v(INP)-0.2*v(y)
+.ends lc_opamp
+"""
+
+
+def run_startup(tmp_path, iref_tau_us, out_tau_us, changes=None):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    text = (ROOT / "benches/bias_startup.sp").read_text()
+    for old, new in (changes or {}).items():
+        assert old in text
+        text = text.replace(old, new)
+    bench = text.splitlines(keepends=True)
+    deck = bench[0] + tt_header() + startup_models(iref_tau_us, out_tau_us) + "".join(bench[1:])
+    (tmp_path / "startup.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    result = subprocess.run(["ngspice", "-b", "startup.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=600)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = ([-+0-9.e]+)", line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    if result.returncode != 0 or "recover_us" not in figures:
+        pytest.fail(f"the start-up bench did not run: {result.stderr[-2000:]}")
+    return figures
+
+
+@pytest.mark.parametrize("iref_tau, out_tau", [(0.2, 0.05), (0.05, 0.2)], ids=["current", "output"])
+def test_recovery_takes_the_slower_signal(tmp_path, iref_tau, out_tau):
+    figures = run_startup(tmp_path, iref_tau, out_tau)
+
+    # after PD falls the current must come within 1 % of 10 uA, and the output within 1 % of 0.7 V
+    # from a 0.2 V step
+    after_pd = max(iref_tau * math.log(100), out_tau * math.log(0.2 / 0.007))
+    assert figures["recover_pd_us"] == pytest.approx(after_pd, rel=0.05)
+
+    # after a 1 us ramp a lag of tau is (tau / 1 us)(1 - e^(-1 us / tau)) of the final value behind
+    def after_ramp(tau, band):
+        return tau * math.log((tau / 1.0) * (1 - math.exp(-1.0 / tau)) / band)
+    expected_ramp = max(after_ramp(iref_tau, 0.01), after_ramp(out_tau, 0.007 / 0.2))
+    assert figures["recover_ramp_us"] == pytest.approx(max(expected_ramp, 0), rel=0.1, abs=0.02)
+    assert figures["recover_us"] == max(figures["recover_pd_us"], figures["recover_ramp_us"])
+    assert figures["recover_us_without_startup"] == 99
+    assert figures["pd_current_ua"] == pytest.approx(0, abs=0.01)
+
+
+def test_startup_bench_with_garbled_cell_fails(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="did not run"):
+        run_startup(tmp_path, 0.2, 0.05, {"Xop vocm inm out ib pd avdd vss lc_opamp": "Xop vocm inm out ib pd avdd"})
