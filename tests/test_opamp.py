@@ -110,29 +110,32 @@ def first_order_settling(tau, ramp):
     return tau * math.log(1000 * tau / ramp * (math.exp(ramp / tau) - 1)) - ramp / 2
 
 
-def run_ideal_step(tmp_path, pulses=None):
+def run_bench(tmp_path, bench, models, changes, figure):
+    """A bench at tt with stand-in cells, its text changed as given; its printed figures."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    text = (ROOT / "benches/opamp_step.sp").read_text()
-    for old, new in (pulses or {}).items():
+    text = (ROOT / "benches" / bench).read_text()
+    for old, new in (changes or {}).items():
         assert old in text
         text = text.replace(old, new)
-    bench = text.splitlines(keepends=True)
-    deck = bench[0] + tt_header() + IDEAL_OPAMP + "".join(bench[1:])
-    (tmp_path / "step.sp").write_text(deck)
+    lines = text.splitlines(keepends=True)
+    (tmp_path / bench).write_text(lines[0] + tt_header() + models + "".join(lines[1:]))
 
     # the kit's combined models need HSPICE compatibility, as signoff sets it
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    result = subprocess.run(["ngspice", "-b", "step.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=600)
+    result = subprocess.run(["ngspice", "-b", bench], cwd=tmp_path, capture_output=True, text=True, timeout=600)
     figures = {}
     for line in result.stdout.splitlines():
         match = re.fullmatch(r"(\w+) = ([-+0-9.e]+)", line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
-    if result.returncode != 0 or "settling_ns" not in figures or "rf_cf_ns" not in figures:
-        pytest.fail(f"the step bench did not run: {result.stderr[-2000:]}")
+    if result.returncode != 0 or figure not in figures:
+        pytest.fail(f"the bench {bench} did not run: {result.stderr[-2000:]}")
     return figures
+
+
+def run_ideal_step(tmp_path, pulses=None):
+    return run_bench(tmp_path, "opamp_step.sp", IDEAL_OPAMP, pulses, "settling_ns")
 
 
 @pytest.fixture(scope="module")
@@ -212,26 +215,7 @@ Bout OUT VSS V=v(INP)-0.2*v(y)
 
 
 def run_startup(tmp_path, iref_tau_us, out_tau_us, changes=None):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    text = (ROOT / "benches/bias_startup.sp").read_text()
-    for old, new in (changes or {}).items():
-        assert old in text
-        text = text.replace(old, new)
-    bench = text.splitlines(keepends=True)
-    deck = bench[0] + tt_header() + startup_models(iref_tau_us, out_tau_us) + "".join(bench[1:])
-    (tmp_path / "startup.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    result = subprocess.run(["ngspice", "-b", "startup.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=600)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = ([-+0-9.e]+)", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    if result.returncode != 0 or "recover_us" not in figures:
-        pytest.fail(f"the start-up bench did not run: {result.stderr[-2000:]}")
-    return figures
+    return run_bench(tmp_path, "bias_startup.sp", startup_models(iref_tau_us, out_tau_us), changes, "recover_us")
 
 
 @pytest.mark.parametrize("iref_tau, out_tau", [(0.2, 0.05), (0.05, 0.2)], ids=["current", "output"])
