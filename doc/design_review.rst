@@ -92,7 +92,7 @@ specification.
        Run on the op-amp schematic with the opamp_step bench at all five
        corners (doc/opamp_bias.rst, Results). Intact, settling is 8.90 to
        11.64 ns with 68° or more of phase margin. Without Xcc2 (to the NMOS
-       cascode source) every corner rings past 97 ns. Without Xcc1 (to the
+       cascode source) no corner settles within 97 ns. Without Xcc1 (to the
        PMOS cascode source) settling is 7.63 to 11.78 ns, so the finding
        holds for Xcc1. Four sizings of the pair at tt, ss_hot and sf show
        that a larger Xcc1 slows the intact op amp past 14 ns before the

@@ -29,8 +29,11 @@ cascodes M7 and M8 feed two branches that end in the NMOS cascodes M11 and M12 a
 and M10. The left branch carries a floating current source (MFP, MFN), and the right branch carries
 the class-AB control (MABP, MABN) between the two output gates gp and gn. The gates of the floating
 devices are set by two replica diode stacks, MR1 over MR2 from AVDD and MR6 under MR5 from VSS. Each
-stack repeats an output device and a floating device at the same current density, so the translinear
-loop of each stack sets the quiescent current of its output device to 34 times the stack's 10 µA.
+stack repeats an output device and a floating device at the current density meant for them, and the
+output devices are 34 times as wide as their replicas. The translinear loop of each stack then sets
+the output device's quiescent current near 34 times the stack's 10 µA. The opamp_op bench gives 387 µA
+at tt and 308 µA (sf) to 500 µA (ff_cold) over the corners, because the floating devices do not carry
+exactly the replicas' density.
 
 INM drives the folding node of the mirrored branch, so the output inverts INM. All local bias
 voltages are made from the IBIAS current, which enters a PMOS diode (MB0) and is mirrored to the
@@ -122,7 +125,7 @@ NMOS floating gate and gn to VSS. The output is then undriven.
    * - cc1, cc2
      - Xcc1, Xcc2
      - 8 × 8 and 21 × 21
-     - 0.14 pF and 0.90 pF at tt
+     - 0.13 pF and 0.90 pF at tt, from the kit's camimc and cpmimc
 
 The currents at tt are from the operating point of a follower connected into 100 Ω
 (``signoff sim signoff/channel.toml opamp_op --schematic --corner tt``).
@@ -138,7 +141,9 @@ reference current from IOPA, IOPB, IGMA and IGMB, one for each stage of the chan
 The loop also rests at zero current. The start-up circuit is a long PMOS pull-up MSU1 (0.42 µm by
 20 µm) against the NMOS MSU2, whose gate is the reference's nbias. While nbias is low, node kick
 rises and the injector MSU3 pulls the PMOS gates down until the loop conducts. Then MSU2 holds kick
-near VSS and MSU3 is off, and the pull-up draws under 1 µA.
+near VSS and MSU3 is off. No run measures the pull-up's current alone. In the bias_startup bench
+the bias cell's own AVDD current (bias_ua) exceeds twice the mirrored reference (iref_ua) by 0.5 to
+1.0 µA, which holds the pull-up's share together with leakage and the mirror's error.
 
 PD high turns the pull-up off, holds kick at VSS, pulls the PMOS gates of the loop to AVDD and nbias
 to VSS. Every output then sinks only leakage.

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from launchcells.cells import CELLS
+from launchcells.cells import CELLS, SCHEMATICS
 from launchcells.magic import LayoutError
 from launchcells.mirror import MirrorSizes, mirror_schematic
 from launchcells.netlist import Subckt
@@ -103,7 +103,7 @@ def test_mirror_netlist_follows_its_sizes():
 
 # committed netlists
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", sorted([*CELLS, *SCHEMATICS]))
 def test_committed_netlist_is_current(name, tmp_path):
     written = tmp_path / f"{name}.spice"
     subprocess.run([sys.executable, "-m", "launchcells", "netlist", name, str(written)], cwd=ROOT, check=True)
