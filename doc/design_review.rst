@@ -15,10 +15,12 @@ fault are not listed.
 The primitives are built and signed off: the Tcl writer for Magic, the
 common-centroid degenerated pair, the 1:10 long-L mirror, the resistor and
 MiM arrays and the two guard rings, with the ring check and the resistor
-width check. The op amp and the bias exist as schematics, characterised at
-the five channel corners, and R3, R9 and C2 give those runs. The other
-circuit parts that the findings R1 to R9, C1 to C3 and F1 and F2 concern do
-not exist yet, so their covering testbenches have not been run.
+width check. The sensor-bias sink and the level shifter are laid out and
+signed off at the five sensor-bias corners, and R5, C3 and F1 give those
+runs. The op amp and the bias exist as schematics, characterised at the
+five channel corners, and R3, R9 and C2 give those runs. The other circuit
+parts that the findings R1 to R9, C1 and F2 concern do not exist yet, so
+their covering testbenches have not been run.
 
 
 Findings of the design review
@@ -125,9 +127,14 @@ specification.
        are sized for a saturation voltage near 0.12 V at 3 mA at ss_hot.
      - The sink bench at every sensor-bias corner, ss_low_supply included.
 
-       Not run yet. The sink and the sink bench do not exist. The 1:10
-       mirror primitive built so far is the nfet_01v8 version, not the
-       sink's mirror.
+       Fixed. ``signoff run signoff/sensor_bias.toml`` runs the sink bench
+       on the extracted sink at all five sensor-bias corners
+       (doc/sensor_bias.rst, Results). At 0.25 V the error is −1.56 to
+       −3.76 %, the largest at ss_low_supply and 3 mA. The row's figure,
+       the error of largest magnitude, is 4.53 to 5.70 %, at 1 mA and
+       3.3 V, against ±10 %. The output units' saturation voltage is
+       0.11 V at 3 mA at ss_hot on the schematic (sink_op bench). The
+       mirror_one_to_five fault fails the row.
    * - R6, noise row void at ff_cold through the gain switch
      - A fully-on nfet_g5v0d10v5 switch at L = 0.5 µm returns a noise
        figure of NaN at ff_cold, and at sf for widths of 10 µm or more. A
@@ -254,7 +261,12 @@ built.
        the flip test. The case named sf for that corner, but in this kit sf
        is fast NMOS and slow PMOS (F1), so the locked corner is
        fs_cold_split.
-     - Not built yet. On the pending list.
+     - Fixed. The shifter bench runs on the extracted shifter at every
+       sensor-bias corner, fs_cold_split included (doc/sensor_bias.rst,
+       Results). With 200 fF on each output Y reaches its far rail in
+       4.13 to 6.18 ns on the rising edge and 1.75 to 4.22 ns on the
+       falling edge, the slowest falling edge at fs_cold_split. The
+       weak_shifter_pulldown fault fails the flip row.
 
 
 Findings of the second round
@@ -287,7 +299,12 @@ architecture.
      - The shifter bench at every sensor-bias corner, fs_cold_split
        included.
 
-       Not run yet. The level shifter and its bench do not exist.
+       Fixed. The pull-downs are four times as wide as the loads, and the
+       extracted shifter flips at all five corners (C3). On the schematic
+       at fs_cold_split with this design's loads of 1.5 µm and 200 fF on
+       each output, a width ratio of 2.0 flips only after 23 ns and 2.4
+       after 11 ns, both past the 10 ns limit, and 3.0 flips in 7 ns, so
+       the need for a ratio above about 2.5 holds here too.
    * - F2, protected input node floats
      - Only gates hang on the node between the input pass gate and the
        followers, so with VIN at 3.3 V the pass gate's subthreshold current

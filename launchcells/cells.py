@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from functools import partial
 
-from . import bias, mim_array, mirror, opamp, pair, res_array, rings
+from . import bias, mim_array, mirror, opamp, pair, res_array, rings, shifter, sink
 from .magic import LayoutError
 from .mim_array import MimArraySizes
 from .mirror import MirrorSizes
@@ -88,6 +88,10 @@ CELLS = {
     # widest fingers that keep every diffusion within reach of the ring's taps
     "lc_pair_wide_fingers": pair_cell(PairSizes(w=9.81, l=0.15, nf=4)),
     "lc_mirror_thick_wide": mirror_cell(MirrorSizes(device="nfet_g5v0d10v5", w=25.56, l=0.5, nf=2)),
+
+    # sensor bias
+    "lc_level_shifter": Primitive(shifter.shifter_layout, shifter.shifter_schematic, shifter.ShifterSizes()),
+    "lc_sensor_sink": Primitive(sink.sink_layout, sink.sink_schematic, sink.SinkSizes()),
 }
 
 

@@ -6,6 +6,8 @@ from .netlist import Subckt
 TAP_BAND = 600
 CONTACT_INSET = 150
 WELL_OVERLAP = 200
+# nwell overlap of a thick-oxide n-tap, 0.33 um (diff/tap.19)
+WELL_OVERLAP_THICK = 400
 RING_CLEARANCE = 1000
 # the hole inside a ring: tap spacing across it (difftap.3) and the area of a metal1 hole (m1.7)
 HOLE_LEAST = 270
@@ -25,9 +27,15 @@ def reach(inner, box):
     return min(along(inner.x1, inner.x2, box.x1, box.x2), along(inner.y1, inner.y2, box.y1, box.y2))
 
 
-def check_latchup(cell, inner):
+def check_latchup(cell, inner, kind):
+    """Refuse a transistor that the ring just outside inner taps and that lies beyond LU.2 and LU.3's reach.
+
+    A p ring taps the n-channel transistors inside it, an n ring the p-channel ones in its well.
+    """
     for instance in cell.instances:
-        if device(instance.device).kind != "mosfet":
+        if device(instance.device).kind != "mosfet" or instance.device[0] == kind:
+            continue
+        if not inner.contains(instance.terminals("diffusion")[0]):
             continue
         distance = reach(inner, instance.terminals("diffusion")[0]) + TAP_BAND // 2
         if distance >= LATCHUP_REACH:
@@ -58,7 +66,7 @@ def draw_ring(cell, inner, kind, thick=False):
     if kind not in ("p", "n"):
         raise LayoutError(f"ring kind '{kind}' is neither p nor n")
     check_hole(inner.width, inner.height)
-    check_latchup(cell, inner)
+    check_latchup(cell, inner, kind)
     prefix = "mv" if thick else ""
     tap, contact = f"{prefix}{kind}tap", f"{prefix}{kind}tapc"
     sides = band(inner, 0, TAP_BAND)
@@ -69,7 +77,7 @@ def draw_ring(cell, inner, kind, thick=False):
         cell.paint(contact, side)
         cell.paint("mcon", side)
     if kind == "n":
-        cell.paint("nwell", inner.grown(TAP_BAND + WELL_OVERLAP))
+        cell.paint("nwell", inner.grown(TAP_BAND + (WELL_OVERLAP_THICK if thick else WELL_OVERLAP)))
     return sides
 
 

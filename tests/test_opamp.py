@@ -1,20 +1,15 @@
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from benchrun import COMBINED, PDK_ROOT, header, run_bench
 from launchcells.bias import BIAS_PORTS, bias_schematic
 from launchcells.magic import LayoutError
 from launchcells.opamp import OPAMP_PORTS, OpampSizes, Size, opamp_schematic
 from test_netlist import read_spice
 
-ROOT = Path(__file__).resolve().parents[1]
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-COMBINED = PDK_ROOT / "sky130A/libs.tech/combined"
 LIBRARY = PDK_ROOT / "sky130A/libs.ref/sky130_fd_pr/spice"
 
 
@@ -90,48 +85,10 @@ def model_parameter(path, name):
     return float(found.group(1))
 
 
-def tt_header():
-    continuous = COMBINED / "continuous"
-    lines = [f".param {name}" for name in ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1",
-                                           "mismatch_factor=1")]
-    lines += [f".include {continuous / name}.spice" for name in (
-        "parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global", "models_fet",
-        "models_resistors", "models_capacitors")]
-    lines += [f".include {COMBINED / 'corners/tt.spice'}",
-              f".include {COMBINED / 'rescap/res_typical__cap_typical.spice'}",
-              f".include {COMBINED / 'rescap/res_typical__cap_typical__lin.spice'}",
-              ".temp 27", ".param vdd=1.8", ".param vddio=3.3"]
-    return "\n".join(lines) + "\n"
-
-
 def first_order_settling(tau, ramp):
     # a first-order response to a ramp of length tr leaves (tau/tr)(e^(tr/tau) - 1)·e^(-t/tau) of the step
     # at t after the ramp starts; the bench counts from the ramp's midpoint
     return tau * math.log(1000 * tau / ramp * (math.exp(ramp / tau) - 1)) - ramp / 2
-
-
-def run_bench(tmp_path, bench, models, changes, figure):
-    """A bench at tt with stand-in cells, its text changed as given; its printed figures."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    text = (ROOT / "benches" / bench).read_text()
-    for old, new in (changes or {}).items():
-        assert old in text
-        text = text.replace(old, new)
-    lines = text.splitlines(keepends=True)
-    (tmp_path / bench).write_text(lines[0] + tt_header() + models + "".join(lines[1:]))
-
-    # the kit's combined models need HSPICE compatibility, as signoff sets it
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    result = subprocess.run(["ngspice", "-b", bench], cwd=tmp_path, capture_output=True, text=True, timeout=600)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = ([-+0-9.e]+)", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    if result.returncode != 0 or figure not in figures:
-        pytest.fail(f"the bench {bench} did not run: {result.stderr[-2000:]}")
-    return figures
 
 
 def run_ideal_step(tmp_path, pulses=None):

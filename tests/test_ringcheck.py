@@ -313,9 +313,14 @@ def test_widest_corner_that_magic_draws_passes(tmp_path, capsys, monkeypatch):
 
 # built cells
 
+# the substrate ring and one well ring for each p-channel group
+WELL_RINGS = {"lc_level_shifter": 2, "lc_sensor_sink": 3}
+
+
 # these read what make built, so make unit runs make first
 @pytest.mark.parametrize("cell", BUILT_CELLS)
 def test_built_cell_passes(capsys, cell):
     status, out = run(capsys, BUILT / f"{cell}.gds")
     assert status == 0, out
-    assert out.startswith(f"{cell}: 1 closed ring, ")
+    rings = 1 + WELL_RINGS.get(cell, 0)
+    assert out.startswith(f"{cell}: {rings} closed ring{'s' if rings > 1 else ''}, ")

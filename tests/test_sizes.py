@@ -290,8 +290,10 @@ def test_hole_check_holds_every_ring():
 
 def test_every_cell_is_built_and_signed_off():
     makefile = (ROOT / "Makefile").read_text()
-    config = (ROOT / "signoff" / "primitives.toml").read_text()
-    listed = re.search(r"cells = \[(.*?)\]", config, re.S).group(1)
+    listed = ""
+    for config in ("primitives", "sensor_bias"):
+        text = (ROOT / "signoff" / f"{config}.toml").read_text()
+        listed += re.search(r"cells = \[(.*?)\]", text, re.S).group(1)
 
     for name in CELLS:
         assert re.search(rf"\b{name}\b", makefile), name
