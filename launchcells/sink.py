@@ -119,7 +119,7 @@ def sink_layout(sizes=SinkSizes(), cache=None, name="lc_sensor_sink"):
         for source in unit.sources:
             drop(cell, source, lines["SW"])
 
-    # gates: the copy's on ISET, the switch's on the shifter's YB
+    # gates: the diode's and the copy's on ISET, the switch's on the shifter's YB
     top_bar = max(unit.frame.y2 for unit in units + [switch])
     gate_y = top_bar + 600 + GATE_BUS // 2
     iset_gate = bus(cell, gate_y, GATE_BUS, active[0].frame.x1, joint_x + 250)
