@@ -1,4 +1,4 @@
-sensor-bias sink: operating point of the mirror at 3 mA with ISNK at 0.25 V
+sensor-bias sink: operating point of the mirror at 3 mA with ISNK at 0.25 V, and the sink turned off
 
 Xdut iset isnk en dvdd vddio vss lc_sensor_sink
 Vdvdd dvdd 0 {vdd}
@@ -7,6 +7,7 @@ Vss vss 0 0
 Ven en 0 {vdd}
 Vsnk isnk 0 0.25
 Iset iset 0 0.3m
+Rset iset 0 1e12
 
 .control
 op
@@ -18,5 +19,16 @@ echo "vdsat_mv = $&vdsat_mv"
 echo "vgs_mv = $&vgs_mv"
 echo "switch_mv = $&switch_mv"
 echo "sink_ma = $&sink_ma"
+
+* off: SINK_EN low, the 3 mA resistor on ISET and ISNK at 3.3 V
+alter Iset dc = 0
+alter Rset 5.4k
+alter Ven dc = 0
+alter Vsnk dc = 3.3
+op
+let off_sink_na = -1e9*i(Vsnk)
+let off_vddio_na = -1e9*i(Vvddio)
+echo "off_sink_na = $&off_sink_na"
+echo "off_vddio_na = $&off_vddio_na"
 .endc
 .end

@@ -191,9 +191,10 @@ Benches
        the last 10 ns before the next edge (row shifter_static); t_rise and t_fall, the delays to
        90 % and 10 % of VDDIO.
    * - sink_op
-     - The operating point with 0.3 mA into ISET and ISNK at 0.25 V. Characterisation only, on the
-       schematic, because it reads a device's saturation voltage.
-     - vdsat_mv of one output unit, vgs_mv of the mirror, switch_mv across MPS, sink_ma.
+     - The operating point with 0.3 mA into ISET and ISNK at 0.25 V, then with SINK_EN low and ISNK at
+       3.3 V. Characterisation only, on the schematic, because it reads a device's saturation voltage.
+     - vdsat_mv of one output unit, vgs_mv of the mirror, switch_mv across MPS, sink_ma; off_sink_na
+       and off_vddio_na with the sink off.
 
 Results
 =======
@@ -356,9 +357,11 @@ the other corners, all at 1 mA and 3.3 V. The limit is ±10 %.
      - 0.0072
 
 Each delay runs from the 50 % point of A to 90 % of VDDIO on Y for the rising edge and to 10 % for
-the falling edge. The static current is the stretch row's figure, against 100 nA.
+the falling edge. The static current is the stretch row's figure, against 100 nA. The extracted netlist
+holds no diode between a well and the substrate, so the figure leaves out the leakage of the VDDIO
+well.
 
-.. list-table:: Operating point of the sink at 3 mA with ISNK at 0.25 V, schematic
+.. list-table:: Operating points of the sink, schematic
    :header-rows: 1
 
    * - Corner
@@ -366,35 +369,49 @@ the falling edge. The static current is the stretch row's figure, against 100 nA
      - V_GS of the mirror (mV)
      - Drop across MPS (mV)
      - ISNK (mA)
+     - ISNK, off (nA)
+     - VDDIO, off (nA)
    * - tt
      - 94.7
      - 871
      - 41.2
      - 2.92
+     - 0.93
+     - 0.038
    * - ss_hot
      - 111.1
      - 836
      - 50.0
      - 2.91
+     - 12.8
+     - 0.119
    * - ff_cold
      - 75.7
      - 914
      - 31.8
      - 2.92
+     - 0.27
+     - 0.030
    * - ss_low_supply
      - 75.9
      - 970
      - 38.5
      - 2.90
+     - 0.27
+     - 0.027
    * - fs_cold_split
      - 76.0
      - 1004
      - 30.0
      - 2.92
+     - 0.27
+     - 0.034
 
-These are from ``signoff sim signoff/sensor_bias.toml sink_op --schematic --corner CORNER``. V_DSAT
-is the model's saturation voltage. ISNK is 3 % short of 3 mA here because an ideal current source
-sets I_SET at 0.3 mA, and the sink bench's errors at 0.25 V agree.
+These are from ``signoff sim signoff/sensor_bias.toml sink_op --schematic --corner CORNER``. The first
+four columns are taken with 0.3 mA into ISET from an ideal current source and ISNK at 0.25 V. V_DSAT
+is the model's saturation voltage. ISNK is 3 % short of 3 mA here, as the sink bench's errors at
+0.25 V are. The last two columns are taken with SINK_EN low, 5.4 kΩ from ISET to ground and ISNK at
+3.3 V.
 
 Checks
 ======
