@@ -304,7 +304,10 @@ architecture.
        at fs_cold_split with this design's loads of 1.5 µm and 200 fF on
        each output, a width ratio of 2.0 flips only after 23 ns and 2.4
        after 11 ns, both past the 10 ns limit, and 3.0 flips in 7 ns, so
-       the need for a ratio above about 2.5 holds here too.
+       the need for a ratio above about 2.5 holds here too. These runs
+       are ``signoff sim signoff/sensor_bias.toml shifter --schematic
+       --corner fs_cold_split`` with the pull-down width changed
+       (doc/sensor_bias.rst, Level shifter).
    * - F2, protected input node floats
      - Only gates hang on the node between the input pass gate and the
        followers, so with VIN at 3.3 V the pass gate's subthreshold current

@@ -17,14 +17,6 @@ class Channel:
         self.reach = {net: [] for net in nets}
         self.tracks = {}
 
-    @property
-    def bottom(self):
-        return min(self.y.values()) - TRACK // 2
-
-    @property
-    def top(self):
-        return max(self.y.values()) + TRACK // 2
-
     def track_y(self, net):
         if net not in self.y:
             raise LayoutError(f"{self.cell.name}: the channel has no track for {net}")
@@ -37,8 +29,7 @@ class Channel:
             self.cell.via("via1", x, y)
         elif layer != "m2":
             raise LayoutError(f"{self.cell.name}: a riser starts on metal1 or metal2, not {layer}")
-        self.cell.paint("m2", Box(x - RISER // 2, min(y, track) - RISER // 2, x - RISER // 2 + RISER,
-                                  max(y, track) + RISER // 2))
+        riser(self.cell, x, y, track)
         self.cell.via("via2", x, track)
         self.reach[net].append(x)
 
@@ -53,6 +44,12 @@ class Channel:
                 self.tracks[net] = self.cell.paint("m3", Box(min(xs) - TRACK_END, y - TRACK // 2,
                                                              max(xs) + TRACK_END, y - TRACK // 2 + TRACK))
         return self.tracks
+
+
+def riser(cell, x, y1, y2):
+    """A vertical metal2 riser at x from y1 to y2, wide enough for the via pads at its ends."""
+    return cell.paint("m2", Box(x - RISER // 2, min(y1, y2) - RISER // 2, x - RISER // 2 + RISER,
+                                max(y1, y2) + RISER // 2))
 
 
 def jumper(cell, net, channels, x):

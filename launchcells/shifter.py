@@ -4,7 +4,7 @@ from .magic import Box, Cell, bounding
 from .netlist import Subckt
 from .opamp import Size
 from .rings import RING_CLEARANCE, draw_ring
-from .route import TRACK, Channel, jumper
+from .route import TRACK, Channel, jumper, riser
 
 THICK = {"n": "nfet_g5v0d10v5", "p": "pfet_g5v0d10v5"}
 
@@ -142,7 +142,7 @@ def tie_to_ring(cell, channel, net, x, side):
     """A riser from a ring's metal1 side to the net's finished track."""
     track = channel.track_y(net)
     cell.via("via1", x, side.cy)
-    cell.paint("m2", Box(x - 160, min(side.cy, track) - 160, x + 160, max(side.cy, track) + 160))
+    riser(cell, x, side.cy, track)
     cell.via("via2", x, track)
 
 

@@ -4,6 +4,7 @@ from .magic import Box, Cell, LayoutError, bounding, generator_params
 from .netlist import Subckt
 from .opamp import Size
 from .rings import RING_CLEARANCE, TAP_BAND, WELL_OVERLAP_THICK, draw_ring
+from .route import riser
 from .rows import UNIT_GAP, bus, drop, place_row, stack_buses, stub
 from .shifter import THICK, ShifterSizes, add_shifter, end_of, shifter_block, tie_to_ring
 
@@ -147,8 +148,7 @@ def sink_layout(sizes=SinkSizes(), cache=None, name="lc_sensor_sink"):
             drop(cell, drain, lines["ISET" if unit.role == "A" else "GN"])
     disable_drain, disable_source = disable.drains[0], disable.sources[0]
     cell.via("via1", disable_drain.cx, disable_drain.y2 - STRIPE_MARGIN)
-    cell.paint("m2", Box(disable_drain.cx - 160, disable_drain.y2 - STRIPE_MARGIN - 160, disable_drain.cx + 160,
-                         lines["GN"].cy))
+    riser(cell, disable_drain.cx, disable_drain.y2 - STRIPE_MARGIN, lines["GN"].cy)
 
     # mirror row
     mirror = sizes.mirror
@@ -199,8 +199,7 @@ def sink_layout(sizes=SinkSizes(), cache=None, name="lc_sensor_sink"):
     sides = draw_ring(cell, ring, "p", thick=True)
     tie_to_ring(cell, bottom, "VSS", tie_x, sides[0])
     cell.via("via1", disable_source.cx, disable_source.y1 + STRIPE_MARGIN)
-    cell.paint("m2", Box(disable_source.cx - 160, sides[0].cy - 160, disable_source.cx + 160,
-                         disable_source.y1 + STRIPE_MARGIN + 160))
+    riser(cell, disable_source.cx, disable_source.y1 + STRIPE_MARGIN, sides[0].cy)
     cell.via("via1", disable_source.cx, sides[0].cy)
     last = row[-1].frame
     cell.paint("m1", Box(last.x1, last.y1, ring.x2, last.y2))
