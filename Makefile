@@ -15,7 +15,7 @@ RINGS = lc_ring_p lc_ring_n lc_ring_p_small lc_ring_n_small
 SENSOR_BIAS = lc_level_shifter lc_sensor_sink
 CELLS = $(PAIRS) $(MIRRORS) $(RES_ARRAYS) $(MIM_ARRAYS) $(RINGS) $(SENSOR_BIAS)
 # cells with a schematic and no layout yet
-SCHEMATICS = lc_opamp lc_bias
+SCHEMATICS = lc_opamp lc_bias lc_gm lc_channel lc_channel_pair
 CONFIGS = primitives channel sensor_bias
 
 # python sources of each cell, so that a change rebuilds only the cells it touches
@@ -29,8 +29,12 @@ SOURCES_lc_level_shifter = launchcells/rings.py launchcells/route.py launchcells
 SOURCES_lc_sensor_sink = $(SOURCES_lc_level_shifter) launchcells/rows.py launchcells/sink.py
 SOURCES_lc_opamp = launchcells/opamp.py
 SOURCES_lc_bias = launchcells/opamp.py launchcells/bias.py
+SOURCES_lc_gm = launchcells/opamp.py launchcells/pair.py launchcells/gm.py
+SOURCES_lc_channel = $(SOURCES_lc_gm) launchcells/bias.py launchcells/res_array.py launchcells/shifter.py \
+	launchcells/channel.py
+SOURCES_lc_channel_pair = $(SOURCES_lc_channel)
 
-.PHONY: all test unit rings deviceless density signoff $(CELLS) $(SCHEMATICS)
+.PHONY: all test unit rings deviceless density analysis signoff $(CELLS) $(SCHEMATICS)
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -83,6 +87,10 @@ build/density/currents.txt: benches/density/res_array.sp netlists/lc_res_array.s
 density: build/density/currents.txt
 	$(PYTHON) -m launchcells.density netlists/lc_res_array.spice $<
 
+# hand analysis of gain against the channel schematic's simulated gain, and its noise with the pass gates' 4kT/g_ds
+analysis: $(VENV)/bin/pytest $(SCHEMATICS:%=netlists/%.spice)
+	$(VENV)/bin/python -m launchcells.analysis
+
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
 		start=$$(date +%s); signoff run signoff/$$config.toml || status=1; \
@@ -90,4 +98,4 @@ signoff: all
 	done; exit $$status
 
 test: all
-	@status=0; $(MAKE) unit || status=1; $(MAKE) rings || status=1; $(MAKE) deviceless || status=1; $(MAKE) density || status=1; $(MAKE) signoff || status=1; exit $$status
+	@status=0; $(MAKE) unit || status=1; $(MAKE) rings || status=1; $(MAKE) deviceless || status=1; $(MAKE) density || status=1; $(MAKE) analysis || status=1; $(MAKE) signoff || status=1; exit $$status

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from functools import partial
 
-from . import bias, mim_array, mirror, opamp, pair, res_array, rings, shifter, sink
+from . import bias, channel, gm, mim_array, mirror, opamp, pair, res_array, rings, shifter, sink
 from .magic import LayoutError
 from .mim_array import MimArraySizes
 from .mirror import MirrorSizes
@@ -99,6 +99,9 @@ CELLS = {
 SCHEMATICS = {
     "lc_opamp": partial(opamp.opamp_schematic, opamp.OpampSizes()),
     "lc_bias": partial(bias.bias_schematic, bias.BiasSizes()),
+    "lc_gm": partial(gm.gm_schematic, gm.GmSizes()),
+    "lc_channel": partial(channel.channel_schematic, channel.ChannelSizes()),
+    "lc_channel_pair": partial(channel.channel_pair_schematic, channel.ChannelSizes()),
 }
 
 

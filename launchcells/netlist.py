@@ -16,6 +16,7 @@ class Element:
     model: str
     nets: tuple
     params: dict
+    cell: object = None
 
     def line(self):
         words = [f"X{self.name}", *self.nets, self.model]
@@ -52,7 +53,28 @@ class Subckt:
         generator_params(device_name, w=w, l=l)
         self.elements.append(Element(name, KIT_PREFIX + device_name, (top, bottom), {"W": w, "L": l, "MF": 1}))
 
-    def spice(self):
+    def instance(self, name, cell, nets):
+        """An instance of another subcircuit, its nets given by port name."""
+        unknown = sorted(set(nets) - set(cell.ports))
+        if unknown:
+            raise LayoutError(f"{self.name}: {cell.name} has no port {', '.join(unknown)}")
+        missing = [port for port in cell.ports if port not in nets]
+        if missing:
+            raise LayoutError(f"{self.name}: {name} leaves {cell.name}'s ports {', '.join(missing)} unconnected")
+        self.elements.append(Element(name, cell.name, tuple(nets[port] for port in cell.ports), {}, cell))
+
+    def children(self):
+        """Every subcircuit below this one, each once, those it uses before itself."""
+        found = {}
+        for one in self.elements:
+            if one.cell is None:
+                continue
+            for child in [*one.cell.children(), one.cell]:
+                if found.setdefault(child.name, child) is not child and found[child.name].body() != child.body():
+                    raise LayoutError(f"{self.name}: two different subcircuits are named {child.name}")
+        return list(found.values())
+
+    def body(self):
         used = sorted({net for one in self.elements for net in one.nets})
         missing = [port for port in self.ports if port not in used and port not in self.unconnected]
         if not self.elements:
@@ -63,6 +85,9 @@ class Subckt:
         lines += [one.line() for one in self.elements]
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
+
+    def spice(self):
+        return "".join(child.body() for child in self.children()) + self.body()
 
     def write(self, path, generator):
         Path(path).parent.mkdir(parents=True, exist_ok=True)

@@ -1,0 +1,174 @@
+from collections import Counter
+from dataclasses import replace
+
+import pytest
+
+from launchcells.channel import CHANNEL_PORTS, ChannelSizes, channel_pair_schematic, channel_schematic
+from launchcells.gm import GM_PORTS, GmSizes, gm_schematic
+from launchcells.magic import LayoutError
+from launchcells.netlist import Subckt
+from launchcells.opamp import Size
+
+
+def subcircuits(text):
+    """Each subcircuit of a netlist file: its ports and its element lines split into words."""
+    found, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            name = words[1]
+            found[name] = (words[2:], [])
+        elif words[0] == ".ends":
+            name = None
+        else:
+            found[name][1].append(words)
+    return found
+
+
+def element(cell, name):
+    return next(words for words in cell[1] if words[0] == name)
+
+
+def params(words):
+    return dict(word.split("=") for word in words if "=" in word)
+
+
+# transconductor
+
+def test_gm_netlist():
+    cells = subcircuits(gm_schematic().spice())
+    assert list(cells) == ["lc_pair", "lc_gm"]
+    gm = cells["lc_gm"]
+    assert gm[0] == list(GM_PORTS)
+
+    # INN drives half A, whose fold current the mirror returns, and INP half B
+    assert element(gm, "Xpair")[1:] == ["INN", "INP", "sa", "sb", "da", "db", "AVDD", "lc_pair"]
+    assert element(gm, "Xmca")[1:5] == ["xa", "vbnc", "da", "VSS"]
+    assert element(gm, "Xmcb")[1:5] == ["OUT", "vbnc", "db", "VSS"]
+    assert element(gm, "Xmpb")[1:5] == ["OUT", "vbpc", "yb", "AVDD"]
+
+    # the sources and sinks are the ratios of their units
+    sizes = GmSizes()
+    assert params(element(gm, "Xmsa"))["m"] == str(sizes.sources)
+    assert params(element(gm, "Xmna"))["m"] == str(sizes.sinks)
+
+
+def test_sink_resistors_keep_the_unit_ratio():
+    # five strips in parallel under each sink, eleven in series under its bias unit
+    gm = subcircuits(gm_schematic().spice())["lc_gm"]
+    strips = [words for words in gm[1] if "sky130_fd_pr__res_high_po_1p41" in words]
+    under_sink = Counter(words[1] for words in strips if words[2] == "VSS")
+    assert under_sink["ra"] == 5 and under_sink["rb"] == 5
+    chain = [words for words in strips if words[0].startswith("Xrbn")]
+    assert len(chain) == 11
+    assert chain[0][1] == "rbn" and chain[-1][2] == "VSS"
+    assert len({params(words)["L"] for words in strips}) == 1
+
+
+def test_sink_count_must_match_the_strips():
+    with pytest.raises(LayoutError, match="strips times bias_strips"):
+        gm_schematic(replace(GmSizes(), sinks=56))
+
+
+def test_sinks_must_outnumber_the_sources():
+    with pytest.raises(LayoutError, match="no current"):
+        gm_schematic(replace(GmSizes(), sources=60, sinks=55))
+
+
+# channel
+
+def test_channel_netlist():
+    cells = subcircuits(channel_schematic().spice())
+    assert list(cells)[-1] == "lc_channel"
+    assert set(cells) == {"lc_pair", "lc_gm", "lc_opamp", "lc_res_array", "lc_bias", "lc_level_shifter",
+                          "lc_channel"}
+    channel = cells["lc_channel"]
+    assert channel[0] == list(CHANNEL_PORTS)
+
+    # complementary amplifiers: OUTP's transconductor takes VIN on INP, OUTN's on INN
+    assert element(channel, "Xgmp")[1:4] == ["vin_i", "voff_i", "tp5"]
+    assert element(channel, "Xgmn")[1:4] == ["voff_i", "vin_i", "tn5"]
+    assert element(channel, "Xbtp")[1:4] == ["op", "OUTP", "VSS"]
+    assert element(channel, "Xbtn")[1:4] == ["on", "OUTN", "VSS"]
+
+    # both inputs see the same pass gate and bleeder, and only gates behind them
+    for port, inner in (("VIN", "vin_i"), ("VOFF", "voff_i")):
+        gate = element(channel, f"Xmpass_{port.lower()}")
+        assert gate[1:6] == [port, "AVDD", inner, "VSS", "sky130_fd_pr__nfet_g5v0d10v5"]
+        assert float(params(gate)["W"]) == 60 and params(gate)["m"] == "2"
+        assert element(channel, f"Xmbleed_{port.lower()}")[1:6] == [inner, "AVDD", "VSS", "VSS",
+                                                                    "sky130_fd_pr__nfet_01v8"]
+    users = Counter(net for words in channel[1] for net in words[1:-1] if "=" not in net)
+    assert users["vin_i"] == users["voff_i"] == 4
+
+
+def test_gain_string_and_switches():
+    channel = subcircuits(channel_schematic().spice())["lc_channel"]
+    for side in "pn":
+        # five equal segments from the op amp's output down to the transconductor, C_F across them all
+        segments = [element(channel, f"Xrf{side}{index}") for index in range(1, 6)]
+        assert [words[1:3] for words in segments] == [[f"o{side}", f"t{side}1"]] + [
+            [f"t{side}{index}", f"t{side}{index + 1}"] for index in range(1, 5)]
+        assert len({params(words)["L"] for words in segments}) == 1
+        assert element(channel, f"Xcf{side}")[1:3] == [f"t{side}5", f"o{side}"]
+
+        # the tap of gain setting G is G segments below the output
+        for gain in (3, 4, 5):
+            switch = element(channel, f"Xmsw{side}{gain}")
+            assert switch[1:6] == [f"t{side}{gain}", f"sel{gain}", f"inm{side}", "VSS", "sky130_fd_pr__nfet_g5v0d10v5"]
+            assert float(params(switch)["L"]) >= 2
+    for gain in (3, 4, 5):
+        assert element(channel, f"Xls{gain}")[1:3] == [f"G{gain}", f"sel{gain}"]
+
+
+def test_short_gain_switch_is_refused():
+    with pytest.raises(LayoutError, match="at least 2 um"):
+        channel_schematic(replace(ChannelSizes(), switch=Size(20, 1.5)))
+
+
+def test_channel_pair_shares_all_but_the_signal_ports():
+    cells = subcircuits(channel_pair_schematic().spice())
+    pair = cells["lc_channel_pair"]
+    first, second = element(pair, "Xch1"), element(pair, "Xch2")
+    ports = cells["lc_channel"][0]
+    for port, one, two in zip(ports, first[1:-1], second[1:-1]):
+        if port in ("VIN", "VOFF", "OUTP", "OUTN"):
+            assert (one, two) == (f"{port}1", f"{port}2")
+        else:
+            assert one == two == port
+
+
+# subcircuit instances
+
+def test_instance_port_errors():
+    child = Subckt("lc_child", ("A", "B"))
+    child.mosfet("m1", "nfet_01v8", "A", "B", "A", "A", 1, 0.15)
+    parent = Subckt("lc_parent", ("X",))
+    with pytest.raises(LayoutError, match="leaves lc_child's ports B unconnected"):
+        parent.instance("c1", child, {"A": "X"})
+    with pytest.raises(LayoutError, match="has no port C"):
+        parent.instance("c1", child, {"A": "X", "B": "X", "C": "X"})
+
+
+def test_two_different_children_of_one_name_are_refused():
+    first, second = Subckt("lc_child", ("A",)), Subckt("lc_child", ("A",))
+    first.mosfet("m1", "nfet_01v8", "A", "A", "A", "A", 1, 0.15)
+    second.mosfet("m1", "nfet_01v8", "A", "A", "A", "A", 2, 0.15)
+    parent = Subckt("lc_parent", ("X",))
+    parent.instance("c1", first, {"A": "X"})
+    parent.instance("c2", second, {"A": "X"})
+    with pytest.raises(LayoutError, match="two different subcircuits are named lc_child"):
+        parent.spice()
+
+
+def test_a_child_used_twice_is_written_once():
+    child = Subckt("lc_child", ("A",))
+    child.mosfet("m1", "nfet_01v8", "A", "A", "A", "A", 1, 0.15)
+    parent = Subckt("lc_parent", ("X", "Y"))
+    parent.instance("c1", child, {"A": "X"})
+    parent.instance("c2", child, {"A": "Y"})
+    text = parent.spice()
+    assert text.count(".subckt lc_child") == 1
+    assert text.index(".subckt lc_child") < text.index(".subckt lc_parent")
