@@ -195,7 +195,8 @@ def read_log(path, temp):
                 continue
             name, value = figure.group(1), number(figure.group(1), figure.group(2), where)
             key = (section, name) if isinstance(section, tuple) else name
-            if name.split("_")[0] in RESISTORS and isinstance(section, tuple) and section[0] in ("resistors", "segments"):
+            listed = isinstance(section, tuple) and section[0] in ("resistors", "segments")
+            if listed and name.split("_")[0] in RESISTORS:
                 level["lists"].setdefault(key, []).append(value)
             elif key in level["values"]:
                 raise AnalysisError(f"{where}: {name} is given twice")
@@ -211,8 +212,8 @@ def resistors(lists, section, kind, where, temp):
     values = {part: lists.get((section, f"{kind}_{part}"), []) for part in ("head", "body", "tc1", "tc2", "tnom")}
     counts = {len(one) for one in values.values()}
     if counts != {RESISTORS[kind]}:
-        raise AnalysisError(f"{where}: side {section[1]} gives {', '.join(f'{len(one)} {kind}_{part}' for part, one in values.items())}, "
-                            f"not {RESISTORS[kind]} of each")
+        given = ", ".join(f"{len(one)} {kind}_{part}" for part, one in values.items())
+        raise AnalysisError(f"{where}: side {section[1]} gives {given}, not {RESISTORS[kind]} of each")
     return [Resistor(*parts).at(temp) for parts in zip(*values.values())]
 
 
@@ -282,8 +283,9 @@ def judge(corner, levels, noise_uv, temp, out=print):
     worst, worst_at, plan_worst, alone_worst = 0.0, "", 0.0, 0.0
     for level in levels:
         # the transconductor alone, its G_m against the same analysis
-        alone = level.alone.transconductance() / level.simulated_gm - 1
-        out(f"  {corner:8s} {level.level:4.2f} V  transconductor alone: hand {1e3 * level.alone.transconductance():.4f} mS"
+        hand_gm = level.alone.transconductance()
+        alone = hand_gm / level.simulated_gm - 1
+        out(f"  {corner:8s} {level.level:4.2f} V  transconductor alone: hand {1e3 * hand_gm:.4f} mS"
             f"  simulated {1e3 * level.simulated_gm:.4f} mS  {100 * alone:+6.2f} %")
         alone_worst = max(alone_worst, alone, key=abs)
         for setting in SETTINGS:
@@ -335,8 +337,8 @@ def analyse(gm_runs, noise_runs, temps, noise_limit, out=print):
         results.append(judge(corner, levels, noise, temp, out))
 
     out("")
-    out(f"{'corner':8s} {'worst gain error':>17s}  {'noise':>9s}  {'pass gates':>10s}  {'sum':>9s}  {'plan formula':>12s}"
-        f"  {'alone':>8s}")
+    out(f"{'corner':8s} {'worst gain error':>17s}  {'noise':>9s}  {'pass gates':>10s}  {'sum':>9s}"
+        f"  {'plan formula':>12s}  {'alone':>8s}")
     failures = []
     for one in results:
         out(f"{one.corner:8s} {100 * one.worst_error:+15.2f} %  {one.noise_uv:6.1f} uV  {one.pass_noise_uv:7.1f} uV"
