@@ -16,9 +16,9 @@ Rterm outp outn 100
 Cp outp 0 6p
 Cn outn 0 6p
 
-* a transconductor alone, its output held at VOCM and its bias an ideal 10 uA, for its G_m by simulation
+* a transconductor alone, its output held at VOCM and its bias an ideal 50 uA, for its G_m by simulation
 Xalone ina inb gout ialone pd avdd vss lc_gm
-Ialone ialone 0 10u
+Ialone ialone 0 50u
 Vgout gout 0 0.9
 Vina ina 0 dc 0.4 ac 0.5
 Vinb inb 0 dc 0.4 ac -0.5
@@ -130,5 +130,9 @@ op
 let pass_gate_ohm = 1 / @m.xdut.xmpass_vin.msky130_fd_pr__nfet_g5v0d10v5[gds]
 echo "input window top"
 print pass_gate_ohm
+
+* C_F from the kit's model, for the R_F·C_F time constant
+let feedback_cap_ff = 1e15 * @c.xdut.xcfp.c1[capacitance]
+print feedback_cap_ff
 .endc
 .end

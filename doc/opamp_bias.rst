@@ -9,16 +9,17 @@ copy of it from each stage of the channel. Both exist as schematics only. Their 
 netlists/ are written by ``python -m launchcells netlist`` from the sizes in launchcells/opamp.py
 and launchcells/bias.py, and every element is a kit device.
 
-The figures below come from two characterisation benches of signoff/channel.toml, run on the
+The figures below come from three characterisation benches of signoff/channel.toml, run on the
 schematics at the five channel corners:
 
 .. code-block:: sh
 
-   signoff sim signoff/channel.toml opamp_step --schematic --corner CORNER
-   signoff sim signoff/channel.toml bias_startup --schematic --corner CORNER
+   signoff sim signoff/channel.toml opamp_step --schematic --samples 0
+   signoff sim signoff/channel.toml opamp_op --schematic --samples 0
+   signoff sim signoff/channel.toml bias_startup --schematic --samples 0
 
 No row of the specification holds these figures. ``signoff run signoff/channel.toml`` does not run
-the two benches, because no row uses them.
+the three benches, because no row uses them.
 
 Op amp
 ======
@@ -31,13 +32,21 @@ the class-AB control (MABP, MABN) between the two output gates gp and gn. The ga
 devices are set by two replica diode stacks, MR1 over MR2 from AVDD and MR6 under MR5 from VSS. Each
 stack repeats an output device and a floating device at the current density meant for them, and the
 output devices are 34 times as wide as their replicas. The translinear loop of each stack then sets
-the output device's quiescent current near 34 times the stack's 10 µA. The opamp_op bench gives 387 µA
-at tt and 308 µA (sf) to 500 µA (ff_cold) over the corners, because the floating devices do not carry
+the output device's quiescent current near 34 times the stack's 10 µA. The opamp_op bench gives 350 µA
+at tt and 265 µA (sf) to 464 µA (ff_cold) over the corners, because the floating devices do not carry
 exactly the replicas' density.
 
 INM drives the folding node of the mirrored branch, so the output inverts INM. All local bias
 voltages are made from the IBIAS current, which enters a PMOS diode (MB0) and is mirrored to the
 tail, the cascode gates and the replica stacks.
+
+The first stage is sized for its slew current. In the channel the transconductor's current step,
+with 0.5 ns edges, drives the op amps into slewing. The tail MT therefore has 12 fingers in place of
+the earlier 6, which doubles the first stage's slew current, and each top source M5, M6 has 13
+fingers in place of 8. The folded branches then keep their current, and the tail, the sources and
+the branch devices keep their current density. The pair M1 and M2 is unchanged in size, so its
+transconductance grew with its doubled current. The effect on the channel's settling is given in
+Channel, section Settling.
 
 Compensation is split between two cap_mim_m3_1 capacitors from OUT to the low-impedance source
 nodes of the two output-side cascodes. Xcc1 goes to the source of the PMOS cascode M8 (node fb), and
@@ -81,23 +90,23 @@ NMOS floating gate and gn to VSS. The output is then undriven.
    * - pair
      - M1, M2
      - 8, 0.15, 4
-     - 60 µA each
+     - half the tail's, 119 µA each
    * - tail
      - MT
-     - 8, 1, 6
-     - 120 µA
+     - 8, 1, 12
+     - 237 µA
    * - source
      - M5, M6
-     - 6, 0.5, 8
-     - 103 µA each
+     - 6, 0.5, 13
+     - 168 µA each
    * - pcascode
      - M7, M8
      - 5, 0.15, 8
-     - 43 µA each
+     - 49 µA each
    * - ncascode, sink
      - M11, M12 and M9, M10
      - 4, 0.25, 2 and 4, 0.5, 3
-     - 43 µA each
+     - 49 µA each
    * - float_p, float_n
      - MFP, MABP (lvt) and MFN, MABN
      - 2, 0.35, 3 and 1, 0.25, 3
@@ -105,7 +114,7 @@ NMOS floating gate and gn to VSS. The output is then undriven.
    * - out_p, out_n
      - MOP (lvt) and MON
      - 8.5, 0.35, 10 and 5, 0.15, 6
-     - 387 µA and 383 µA
+     - 350 µA and 347 µA
    * - replica_out_p, replica_out_n
      - MR1 (lvt) and MR6
      - 2.5, 0.35, 1 and 0.88, 0.15, 1
@@ -127,16 +136,20 @@ NMOS floating gate and gn to VSS. The output is then undriven.
      - 8 × 8 and 21 × 21
      - 0.13 pF and 0.90 pF at tt, from the kit's camimc and cpmimc
 
-The currents at tt are from the operating point of a follower connected into 100 Ω
-(``signoff sim signoff/channel.toml opamp_op --schematic --corner tt``).
+The currents at tt are from the opamp_op bench of the commands above, the operating point of a
+follower connected into 100 Ω. Its branch current (branch_ua) is 43 µA (fs) to 56 µA (sf) over the
+corners.
 
 Bias
 ====
 
 The reference is a self-biased beta multiplier. The diode MN1 and four parallel devices MN2 of the
 same size, with the res_high_po_1p41 resistor RS (35.5 µm long) in their common source, set the
-current. The PMOS mirror MP1 and MP2 closes the loop. Four NMOS sinks of the diode's size take the
-reference current from IOPA, IOPB, IGMA and IGMB, one for each stage of the channel.
+current. The PMOS mirror MP1 and MP2 closes the loop. Four NMOS sinks take current from IOPA, IOPB,
+IGMA and IGMB, one for each stage of the channel. The op amps' sinks MO_IOPA and MO_IOPB are one
+unit of the diode's size and take the reference current. The transconductors' sinks MO_IGMA and
+MO_IGMB are each five such units in parallel and take five times the reference current, because
+the transconductor's I_SF bias diode is fed 50 µA (Channel, section Transconductor).
 
 The loop also rests at zero current. The start-up circuit is a long PMOS pull-up MSU1 (0.42 µm by
 20 µm) against the NMOS MSU2, whose gate is the reference's nbias. While nbias is low, node kick
@@ -156,7 +169,7 @@ to VSS. Every output then sinks only leakage.
    * - IOPA, IOPB
      - 10 µA sinks for the two op amps' IBIAS
    * - IGMA, IGMB
-     - 10 µA sinks for the two transconductors
+     - 50 µA sinks for the two transconductors
    * - PD
      - power-down, active high
    * - AVDD, VSS
@@ -182,7 +195,10 @@ to VSS. Every output then sinks only leakage.
      - 0.42 × 20, 1 × 1, 1 × 0.5
    * - output
      - MO_IOPA, MO_IOPB, MO_IGMA, MO_IGMB
-     - 4 × 2
+     - 4 × 2 for each unit
+   * - gm_units
+     - MO_IGMA, MO_IGMB
+     - 5 units of output in parallel
 
 Benches
 =======
@@ -231,7 +247,7 @@ about 3 % from one solution to the next, which is wider than the 1 % band.
 Results
 =======
 
-.. list-table:: Op amp and bias on the schematic, from the two commands above at each corner
+.. list-table:: Op amp and bias on the schematic, from the opamp_step and bias_startup commands above at each corner
    :header-rows: 1
 
    * - Figure
@@ -241,59 +257,59 @@ Results
      - sf
      - fs
    * - settling_ns, both edges
-     - 10.67
-     - 11.64
-     - 8.90
-     - 9.45
-     - 11.33
+     - 8.57
+     - 9.78
+     - 7.03
+     - 7.53
+     - 9.77
    * - settling_ns_without_c1
-     - 8.34
-     - 11.78
-     - 7.63
-     - 9.25
-     - 9.72
+     - 7.30
+     - 9.98
+     - 6.22
+     - 7.94
+     - 8.85
    * - settling_ns_without_c2
      - 98.00
-     - 97.80
+     - 98.00
      - 98.00
      - 98.00
      - 98.00
    * - pm_dm, degrees
-     - 76.2
-     - 78.0
-     - 72.6
-     - 77.2
-     - 75.2
+     - 71.3
+     - 73.3
+     - 64.6
+     - 71.1
+     - 72.7
    * - pm_cm, degrees
-     - 75.7
-     - 78.9
-     - 68.0
-     - 76.5
-     - 74.7
+     - 66.0
+     - 70.7
+     - 54.2
+     - 64.1
+     - 72.0
    * - ugf_mhz (differential)
-     - 114
-     - 97
-     - 146
-     - 116
-     - 108
+     - 176
+     - 149
+     - 240
+     - 186
+     - 153
    * - dc_gain_db
-     - 41.5
-     - 44.9
-     - 39.5
      - 41.3
-     - 41.2
+     - 45.1
+     - 39.7
+     - 41.1
+     - 40.9
    * - iq_ma, one op amp
-     - 0.650
-     - 0.628
-     - 0.753
-     - 0.579
-     - 0.687
+     - 0.741
+     - 0.717
+     - 0.842
+     - 0.668
+     - 0.784
    * - noise_nv_1mhz, nV/√Hz
-     - 30.0
-     - 30.6
-     - 29.8
-     - 30.4
-     - 29.8
+     - 29.0
+     - 28.3
+     - 28.0
+     - 29.1
+     - 29.0
    * - rf_cf_ns
      - 1.158
      - 1.526
@@ -301,11 +317,11 @@ Results
      - 1.158
      - 1.158
    * - recover_us
-     - 0.078
-     - 0.086
-     - 0.070
-     - 0.078
-     - 0.079
+     - 0.115
+     - 0.123
+     - 0.104
+     - 0.111
+     - 0.118
    * - recover_us_without_startup
      - 99
      - 99
@@ -314,10 +330,10 @@ Results
      - 99
    * - pd_current_ua
      - 0.073
-     - 0.176
+     - 0.177
      - 0.010
      - 0.001
-     - 3.203
+     - 3.204
    * - iref_ua
      - 9.93
      - 9.57
@@ -333,13 +349,59 @@ Results
 
 The targets of the plan for this step are met with these exceptions:
 
-* The op amp's quiescent current stays under 0.8 mA and the bias's own current under 0.2 mA at
-  every corner. The start-up circuit recovers in well under 5 µs, and without it the loop stays at
-  zero current at every corner, so the bench catches a missing start-up circuit.
+* The bias's own current stays under 0.2 mA at every corner. The op amp's quiescent current stays
+  under 0.8 mA at four corners but is 0.842 mA at ff_cold, because of the larger first stage.
+* The start-up circuit recovers in well under 5 µs, and without it the loop stays at zero current at
+  every corner, so the bench catches a missing start-up circuit.
 * pd_current_ua is largest at fs, where the wide pfet_01v8_lvt output device leaks with its gate at
   AVDD. The channel has two op amps, so their share of the channel's 10 µA limit at fs is about
   two thirds.
 * Removing Xcc2 takes settling past 20 ns at every corner, but removing Xcc1 does not (see below).
+* The common-mode phase margin at ff_cold (pm_cm) has fallen from 68.0° with the earlier first
+  stage, because the pair's transconductance grew with its current. This shortfall is open and is
+  to be settled with the op amp's layout.
+
+A larger Xcc2, a smaller pair or a smaller tail raises the margin, but each costs the channel's
+settling or its gain accuracy. The table below gives scratch runs of the step bench and of the
+channel's settle bench at gain setting 4, which are not kept in the repository, beside the kept
+design. The scratch runs of the channel were made before the transconductor's bias capacitors and its
+eleven-unit sink bias were added, which moved the kept design's settling at setting 4 from 11.4 to
+15.2 ns to 10.1 to 13.5 ns. Xcc2 stays at 21 µm and the tail at 12 fingers because the channel's
+settling row is binding.
+
+.. list-table:: Phase margin against settling, kept design and scratch variants; settling in ns
+   :header-rows: 1
+
+   * - Variant
+     - Smallest phase margin, degrees
+     - Op-amp step settling
+     - Channel settling at gain setting 4
+   * - Xcc2 21 µm square, kept
+     - 54.2 (ff_cold, common mode)
+     - 7.0 to 9.8
+     - 10.1 to 13.5 (fs worst), from ``signoff run signoff/channel.toml``
+   * - Xcc2 24 µm square, scratch
+     - 63.9 (ff_cold, common mode)
+     - 8.6 to 12.0
+     - 11.9 to 18.7 (fs worst)
+   * - Xcc2 26 µm square, scratch
+     - 69.9
+     - 9.5 to 13.2
+     - 13.3 to 21.1
+   * - Pair halved to 16 µm of width, Xcc2 23 µm square, scratch
+     - 62.2
+     - 7.5 to 10.5
+     - 11.5 to 18.6
+   * - Tail of 10 fingers, scratch
+     - 58.6 (ff_cold, common mode)
+     - 6.1 to 10.2
+     - 9.8 to 16.1
+
+With the transconductor's capacitors in place, a tail of 10 fingers gave 9.6 to 17.6 ns over all
+three gain settings, but its branch current of 61 to 74 µA lowered the output devices' quiescent
+current and the loop gain, and the hand analysis of the channel's gain then missed the simulated gain
+by 7.6 % at fs against the 5 % it must hold. With the sources cut to 11 fingers to restore the
+branch current the analysis held (4.0 %), but settling at fs and gain setting 5 reached 19.4 ns.
 
 Split compensation and the dropped-capacitor fault
 ==================================================
@@ -347,13 +409,15 @@ Split compensation and the dropped-capacitor fault
 The two capacitors do not act alike. Xcc2 closes the compensating loop around the NMOS output
 device, which has the larger transconductance (about 5 mS against 3 mS for the PMOS at tt), through
 the NMOS cascode into gn. Xcc1 acts through the PMOS cascode on gp, and gp reaches gn only through
-the floating class-AB control, a path of a few kΩ at the branch current of 43 µA. This explanation is
+the floating class-AB control, a path of a few kΩ at the branch current of 49 µA. This explanation is
 reasoned from the operating point and the runs below, and no run separates the two paths. Without
 Xcc2 the loop rings or oscillates. Without Xcc1 the NMOS path keeps the loop stable, and it settles
-within 0.2 ns of the intact op amp at ss_hot and faster at the other corners.
+at most 0.4 ns later than the intact op amp at ss_hot and sf and faster at the other corners.
 
-Four sizings of the pair were run at tt, ss_hot and sf with all other sizes as above, by
-``signoff sim`` of the step bench on the schematic written from each sizing. Settling is in ns.
+Four sizings of the pair were run at tt, ss_hot and sf by ``signoff sim`` of the step bench on the
+schematic written from each sizing. Settling is in ns. These runs were made with the earlier first
+stage (a tail of 6 fingers and sources of 8) and all other sizes as above, so the row of the chosen
+sizing differs from the results above.
 
 .. list-table:: Settling with each split capacitor removed, over four sizings (cc1, cc2 as MiM sides in µm)
    :header-rows: 1
@@ -386,10 +450,11 @@ Four sizings of the pair were run at tt, ss_hot and sf with all other sizes as a
 
 A larger Xcc1 slows the intact op amp past the 14 ns budget long before the loop comes to depend on
 it, and the op amp without Xcc1 then settles faster than the intact one. No sizing of the two
-capacitors meets the intact budget and fails without Xcc1. The compensation_cap_dropped fault of the
-channel will therefore fail settling only if its patch drops Xcc2, and removing Xcc1 is a weakness
-that the planted fault cannot show. The fault stays on the pending list with this finding until the
-channel's settle bench runs it.
+capacitors meets the intact budget and fails without Xcc1. The patch of the channel's
+compensation_cap_dropped fault (tests/faults/compensation_cap_dropped.patch) therefore removes Xcc2
+from both op amps, and removing Xcc1 is a weakness that the planted fault cannot show. In
+``signoff run signoff/channel.toml`` the channel's settle bench without Xcc2 reads 40 ns, the end of
+its window, at every corner, and the run reports the fault caught by the settling row.
 
 Checks of the benches
 =====================

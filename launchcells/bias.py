@@ -18,8 +18,9 @@ class BiasSizes:
     startup_sense: Size = Size(1, 1)
     startup_inject: Size = Size(1, 0.5)
 
-    # one sink for each stage, at the diode's current
+    # one sink for each stage at the diode's current, the transconductors' of several units
     output: Size = Size(4, 2)
+    gm_units: int = 5
 
     switch_p: Size = Size(1, 0.15)
     switch_n: Size = Size(0.5, 0.15)
@@ -52,7 +53,9 @@ def bias_schematic(sizes=BiasSizes(), name="lc_bias"):
 
     # outputs
     for port in BIAS_OUTPUTS:
-        mos(cell, f"mo_{port.lower()}", "n", port, "nbias", vss, vss, sizes.output)
+        units = sizes.gm_units if port.startswith("IGM") else 1
+        output = Size(sizes.output.w, sizes.output.l, sizes.output.nf, units)
+        mos(cell, f"mo_{port.lower()}", "n", port, "nbias", vss, vss, output)
 
     # power-down: both bias gates and the start-up drive to their rails
     mos(cell, "mpd1", "p", "pbias", "pdb", vdd, vdd, sizes.switch_p)

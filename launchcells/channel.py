@@ -23,7 +23,7 @@ class ChannelSizes:
     # of gain setting G after G segments
     segment: str = "res_high_po_1p41"
     segment_l: float = 2.95
-    feedback_cap: float = 11.0
+    feedback_cap: float = 13.0
 
     # gain switches: L of at least 2 um keeps the kit's noise model of a fully-on switch finite
     switch: Size = Size(20, 2)

@@ -20,10 +20,10 @@ THIN = {"p": "pfet_01v8", "n": "nfet_01v8"}
 class OpampSizes:
     # input pair and its tail
     pair: Size = Size(8, 0.15, 4)
-    tail: Size = Size(8, 1, 6)
+    tail: Size = Size(8, 1, 12)
 
     # summing circuit: top sources, PMOS and NMOS cascodes, bottom mirror
-    source: Size = Size(6, 0.5, 8)
+    source: Size = Size(6, 0.5, 13)
     pcascode: Size = Size(5, 0.15, 8)
     ncascode: Size = Size(4, 0.25, 2)
     sink: Size = Size(4, 0.5, 3)

@@ -15,8 +15,8 @@ Xmsu2 kick nbias VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 m=1
 Xmsu3 pbias kick VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 m=1
 Xmo_iopa IOPA nbias VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 m=1
 Xmo_iopb IOPB nbias VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 m=1
-Xmo_igma IGMA nbias VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 m=1
-Xmo_igmb IGMB nbias VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 m=1
+Xmo_igma IGMA nbias VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 m=5
+Xmo_igmb IGMB nbias VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 m=5
 Xmpd1 pbias pdb AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 m=1
 Xmpd2 nbias PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 m=1
 Xmpd3 kick PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 m=1

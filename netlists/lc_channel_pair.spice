@@ -17,21 +17,11 @@ Xrd SA SB WELL sky130_fd_pr__res_high_po_2p85 L=7.52 mult=1
 .subckt lc_gm INP INN OUT IBIAS PD AVDD VSS
 Xmpdi pdb PD AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 m=1
 Xmndi pdb PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 m=1
-Xmb0 IBIAS IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 m=1
-Xmb1 vbn IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 m=1
+Xmb0 IBIAS IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 m=5
+Xmb1 vbn IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 m=11
 Xmb2 vbnc IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 m=1
-Xmbn vbn vbn rbn VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 m=1
-Xrbn1 rbn rbn_1 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
-Xrbn2 rbn_1 rbn_2 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
-Xrbn3 rbn_2 rbn_3 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
-Xrbn4 rbn_3 rbn_4 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
-Xrbn5 rbn_4 rbn_5 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
-Xrbn6 rbn_5 rbn_6 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
-Xrbn7 rbn_6 rbn_7 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
-Xrbn8 rbn_7 rbn_8 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
-Xrbn9 rbn_8 rbn_9 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
-Xrbn10 rbn_9 rbn_10 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
-Xrbn11 rbn_10 VSS VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
+Xmbn vbn vbn rbn VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 m=11
+Xrbn1 rbn VSS VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
 Xmbc vbnc vbnc rbc VSS sky130_fd_pr__nfet_01v8 W=1.4 L=3 nf=1 m=1
 Xrbc1 rbc rbc_1 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
 Xrbc2 rbc_1 rbc_2 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
@@ -57,6 +47,8 @@ Xrbs8 rbs_7 rbs_8 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
 Xrbs9 rbs_8 rbs_9 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
 Xrbs10 rbs_9 rbs_10 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
 Xrbs11 rbs_10 VSS VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
+Xmcn VSS vbn VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 m=5
+Xmcc VSS vbnc VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 m=5
 Xpair INN INP sa sb da db AVDD lc_pair
 Xmsa sa IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 m=50
 Xmsb sb IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 m=50
@@ -100,11 +92,11 @@ Xmr3 vfp vbn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 m=1
 Xmr4 vfn IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 m=1
 Xmr5 vfn vfn rn VSS sky130_fd_pr__nfet_01v8 W=1 L=0.25 nf=1 m=1
 Xmr6 rn rn VSS VSS sky130_fd_pr__nfet_01v8 W=0.88 L=0.15 nf=1 m=1
-Xmt tail vbn VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=1 nf=6 m=1
+Xmt tail vbn VSS VSS sky130_fd_pr__nfet_01v8 W=96 L=1 nf=12 m=1
 Xm1 fa INM tail VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=4 m=1
 Xm2 fb INP tail VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=4 m=1
-Xm5 fa IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=48 L=0.5 nf=8 m=1
-Xm6 fb IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=48 L=0.5 nf=8 m=1
+Xm5 fa IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=78 L=0.5 nf=13 m=1
+Xm6 fb IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=78 L=0.5 nf=13 m=1
 Xm7 ca vbpc fa AVDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 m=1
 Xm8 gp vbpc fb AVDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 m=1
 Xm9 sa da VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=3 m=1
@@ -158,8 +150,8 @@ Xmsu2 kick nbias VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 m=1
 Xmsu3 pbias kick VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 m=1
 Xmo_iopa IOPA nbias VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 m=1
 Xmo_iopb IOPB nbias VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 m=1
-Xmo_igma IGMA nbias VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 m=1
-Xmo_igmb IGMB nbias VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 m=1
+Xmo_igma IGMA nbias VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 m=5
+Xmo_igmb IGMB nbias VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 m=5
 Xmpd1 pbias pdb AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 m=1
 Xmpd2 nbias PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 m=1
 Xmpd3 kick PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 m=1
@@ -184,7 +176,7 @@ Xrfp2 tp1 tp2 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
 Xrfp3 tp2 tp3 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
 Xrfp4 tp3 tp4 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
 Xrfp5 tp4 tp5 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
-Xcfp tp5 op sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+Xcfp tp5 op sky130_fd_pr__cap_mim_m3_1 W=13 L=13 MF=1
 Xmswp3 tp3 sel3 inmp VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1
 Xmswp4 tp4 sel4 inmp VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1
 Xmswp5 tp5 sel5 inmp VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1
@@ -196,7 +188,7 @@ Xrfn2 tn1 tn2 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
 Xrfn3 tn2 tn3 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
 Xrfn4 tn3 tn4 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
 Xrfn5 tn4 tn5 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
-Xcfn tn5 on sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1
+Xcfn tn5 on sky130_fd_pr__cap_mim_m3_1 W=13 L=13 MF=1
 Xmswn3 tn3 sel3 inmn VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1
 Xmswn4 tn4 sel4 inmn VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1
 Xmswn5 tn5 sel5 inmn VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1

@@ -17,21 +17,11 @@ Xrd SA SB WELL sky130_fd_pr__res_high_po_2p85 L=7.52 mult=1
 .subckt lc_gm INP INN OUT IBIAS PD AVDD VSS
 Xmpdi pdb PD AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 m=1
 Xmndi pdb PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 m=1
-Xmb0 IBIAS IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 m=1
-Xmb1 vbn IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 m=1
+Xmb0 IBIAS IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 m=5
+Xmb1 vbn IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 m=11
 Xmb2 vbnc IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 m=1
-Xmbn vbn vbn rbn VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 m=1
-Xrbn1 rbn rbn_1 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
-Xrbn2 rbn_1 rbn_2 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
-Xrbn3 rbn_2 rbn_3 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
-Xrbn4 rbn_3 rbn_4 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
-Xrbn5 rbn_4 rbn_5 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
-Xrbn6 rbn_5 rbn_6 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
-Xrbn7 rbn_6 rbn_7 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
-Xrbn8 rbn_7 rbn_8 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
-Xrbn9 rbn_8 rbn_9 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
-Xrbn10 rbn_9 rbn_10 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
-Xrbn11 rbn_10 VSS VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
+Xmbn vbn vbn rbn VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 m=11
+Xrbn1 rbn VSS VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
 Xmbc vbnc vbnc rbc VSS sky130_fd_pr__nfet_01v8 W=1.4 L=3 nf=1 m=1
 Xrbc1 rbc rbc_1 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
 Xrbc2 rbc_1 rbc_2 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
@@ -57,6 +47,8 @@ Xrbs8 rbs_7 rbs_8 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
 Xrbs9 rbs_8 rbs_9 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
 Xrbs10 rbs_9 rbs_10 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
 Xrbs11 rbs_10 VSS VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
+Xmcn VSS vbn VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 m=5
+Xmcc VSS vbnc VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 m=5
 Xpair INN INP sa sb da db AVDD lc_pair
 Xmsa sa IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 m=50
 Xmsb sb IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 m=50

@@ -15,11 +15,11 @@ Xmr3 vfp vbn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 m=1
 Xmr4 vfn IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 m=1
 Xmr5 vfn vfn rn VSS sky130_fd_pr__nfet_01v8 W=1 L=0.25 nf=1 m=1
 Xmr6 rn rn VSS VSS sky130_fd_pr__nfet_01v8 W=0.88 L=0.15 nf=1 m=1
-Xmt tail vbn VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=1 nf=6 m=1
+Xmt tail vbn VSS VSS sky130_fd_pr__nfet_01v8 W=96 L=1 nf=12 m=1
 Xm1 fa INM tail VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=4 m=1
 Xm2 fb INP tail VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=4 m=1
-Xm5 fa IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=48 L=0.5 nf=8 m=1
-Xm6 fb IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=48 L=0.5 nf=8 m=1
+Xm5 fa IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=78 L=0.5 nf=13 m=1
+Xm6 fb IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=78 L=0.5 nf=13 m=1
 Xm7 ca vbpc fa AVDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 m=1
 Xm8 gp vbpc fb AVDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 m=1
 Xm9 sa da VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=3 m=1

@@ -56,14 +56,17 @@ def test_gm_netlist():
 
 
 def test_sink_resistors_keep_the_unit_ratio():
-    # five strips in parallel under each sink, eleven in series under its bias unit
+    # five strips in parallel under the 55 units of each sink, one strip under the 11 units of its bias
+    # diode, which its feed copies from 11 I_SF units
+    sizes = GmSizes()
     gm = subcircuits(gm_schematic().spice())["lc_gm"]
     strips = [words for words in gm[1] if "sky130_fd_pr__res_high_po_1p41" in words]
     under_sink = Counter(words[1] for words in strips if words[2] == "VSS")
     assert under_sink["ra"] == 5 and under_sink["rb"] == 5
-    chain = [words for words in strips if words[0].startswith("Xrbn")]
-    assert len(chain) == 11
-    assert chain[0][1] == "rbn" and chain[-1][2] == "VSS"
+    assert [words[1:3] for words in strips if words[0].startswith("Xrbn")] == [["rbn", "VSS"]]
+    assert element(gm, "Xmbn")[1:5] == ["vbn", "vbn", "rbn", "VSS"]
+    assert params(element(gm, "Xmbn"))["m"] == params(element(gm, "Xmb1"))["m"] == str(sizes.bias_strips)
+    assert sizes.sinks * 1 == sizes.strips * sizes.bias_strips
     assert len({params(words)["L"] for words in strips}) == 1
 
 
