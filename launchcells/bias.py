@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from .netlist import Subckt
 from .opamp import Size, mos
@@ -54,8 +54,7 @@ def bias_schematic(sizes=BiasSizes(), name="lc_bias"):
     # outputs
     for port in BIAS_OUTPUTS:
         units = sizes.gm_units if port.startswith("IGM") else 1
-        output = Size(sizes.output.w, sizes.output.l, sizes.output.nf, units)
-        mos(cell, f"mo_{port.lower()}", "n", port, "nbias", vss, vss, output)
+        mos(cell, f"mo_{port.lower()}", "n", port, "nbias", vss, vss, replace(sizes.output, m=units))
 
     # power-down: both bias gates and the start-up drive to their rails
     mos(cell, "mpd1", "p", "pbias", "pdb", vdd, vdd, sizes.switch_p)

@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from .magic import LayoutError
 from .netlist import Subckt
@@ -81,11 +81,11 @@ def gm_schematic(sizes=GmSizes(), name="lc_gm"):
     mos(cell, "mpdi", "p", "pdb", "PD", vdd, vdd, sizes.switch_p)
     mos(cell, "mndi", "n", "pdb", "PD", vss, vss, sizes.switch_n)
 
-    # IBIAS sets vbp; three copies feed the sink, cascode and PMOS cascode bias branches
-    mos(cell, "mb0", "p", "IBIAS", "IBIAS", vdd, vdd, Size(sizes.source.w, sizes.source.l, sizes.source.nf, sizes.bias_units))
-    mos(cell, "mb1", "p", "vbn", "IBIAS", vdd, vdd, Size(sizes.source.w, sizes.source.l, sizes.source.nf, sizes.bias_strips))
+    # IBIAS sets vbp, which feeds the sink and cascode bias diodes
+    mos(cell, "mb0", "p", "IBIAS", "IBIAS", vdd, vdd, replace(sizes.source, m=sizes.bias_units))
+    mos(cell, "mb1", "p", "vbn", "IBIAS", vdd, vdd, replace(sizes.source, m=sizes.bias_strips))
     mos(cell, "mb2", "p", "vbnc", "IBIAS", vdd, vdd, sizes.source)
-    mos(cell, "mbn", "n", "vbn", "vbn", "rbn", vss, Size(sizes.sink.w, sizes.sink.l, sizes.sink.nf, sizes.bias_strips))
+    mos(cell, "mbn", "n", "vbn", "vbn", "rbn", vss, replace(sizes.sink, m=sizes.bias_strips))
     degeneration(cell, "rbn", "rbn", 1, True, sizes)
 
     # the cascode gate sits a weak diode above a copy of the sink's resistor drop
