@@ -42,10 +42,11 @@ tail, the cascode gates and the replica stacks.
 
 The first stage is sized for its slew current. In the channel the transconductor's current step,
 with 0.5 ns edges, drives the op amps into slewing. The tail MT therefore has 12 fingers in place of
-the earlier 6, which doubles the first stage's slew current, and each top source M5, M6 has 13
-fingers in place of 8. The folded branches then keep their current, and the tail, the sources and
-the branch devices keep their current density. The pair M1 and M2 is unchanged in size, so its
-transconductance grew with its doubled current. The effect on the channel's settling is given in
+the earlier 6 (240 µA), and each top source M5, M6 has 13 fingers in place of 8 (167 µA). The tail,
+the sources and the branch devices keep about their current density, and the pair M1 and M2, which
+is unchanged in size, carries twice its former current. Because the tail's current exceeds a
+source's, a fully steered pair empties one folding node, and the slew current is limited to the
+source's 167 µA (design review, finding S4). The effect on the channel's settling is given in
 Channel, section Settling.
 
 Compensation is split between two cap_mim_m3_1 capacitors from OUT to the low-impedance source
