@@ -24,7 +24,8 @@ Cn outn 0 6p
 * the bias reference is the drain current of the beta multiplier's diode, which tran keeps only when saved
 .save all @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 
-* the default tolerance moves the settled reference current by 0.3 %, a third of its 1 % band
+* in a scratch run at tt the default tolerance moved the settled reference current by 0.3 %, a third of
+* its 1 % band
 .option reltol=1e-5
 
 .control
@@ -39,8 +40,8 @@ meas tran out_ramp find output at=5.9u
 meas tran iref_pd find iref at=19.9u
 meas tran out_pd find output at=19.9u
 
-* AVDD current late in the PD-high interval. At fs the floating outputs are still charging towards AVDD
-* through the off output stages here, which makes this figure pessimistic there by about half.
+* AVDD current late in the PD-high interval. At fs the undriven outputs are still charging towards AVDD
+* through the off output stages here, so the figure there includes that charging current.
 meas tran supply_pd avg i(Vdd) from=9u to=10.9u
 
 * recovery: the last time that the reference current or the output leaves 1 % of its final value, after
