@@ -12,7 +12,10 @@ RES_ARRAYS = lc_res_array lc_res_array_narrow lc_res_array_narrow_dummies lc_res
 MIM_ARRAYS = lc_mim_array lc_mim_array_short lc_mim_array_short_wide lc_mim_array_short_row lc_mim_array_large \
 	lc_mim_array_smallest lc_mim_array_narrow_tall
 RINGS = lc_ring_p lc_ring_n lc_ring_p_small lc_ring_n_small
-SENSOR_BIAS = lc_level_shifter lc_sensor_sink
+SHIFTERS = lc_level_shifter lc_level_shifter_fingers lc_level_shifter_tall lc_level_shifter_wide \
+	lc_level_shifter_draw_1 lc_level_shifter_draw_2 lc_level_shifter_draw_3 lc_level_shifter_draw_4 \
+	lc_level_shifter_draw_5 lc_level_shifter_draw_6
+SENSOR_BIAS = $(SHIFTERS) lc_sensor_sink
 CELLS = $(PAIRS) $(MIRRORS) $(RES_ARRAYS) $(MIM_ARRAYS) $(RINGS) $(SENSOR_BIAS)
 # cells with a schematic and no layout yet
 SCHEMATICS = lc_opamp lc_bias lc_gm lc_channel lc_channel_pair
@@ -25,7 +28,8 @@ $(foreach cell,$(MIRRORS),$(eval SOURCES_$(cell) = launchcells/rings.py launchce
 $(foreach cell,$(PAIRS),$(eval SOURCES_$(cell) = launchcells/rings.py launchcells/rows.py launchcells/pair.py))
 $(foreach cell,$(RES_ARRAYS),$(eval SOURCES_$(cell) = launchcells/rings.py launchcells/res_array.py))
 $(foreach cell,$(MIM_ARRAYS),$(eval SOURCES_$(cell) = launchcells/rings.py launchcells/mim_array.py))
-SOURCES_lc_level_shifter = launchcells/rings.py launchcells/route.py launchcells/opamp.py launchcells/shifter.py
+$(foreach cell,$(SHIFTERS),$(eval SOURCES_$(cell) = launchcells/rings.py launchcells/route.py launchcells/opamp.py \
+	launchcells/shifter.py))
 SOURCES_lc_sensor_sink = $(SOURCES_lc_level_shifter) launchcells/rows.py launchcells/sink.py
 SOURCES_lc_opamp = launchcells/opamp.py
 SOURCES_lc_bias = launchcells/opamp.py launchcells/bias.py

@@ -9,9 +9,10 @@ sink holds one shifter for SINK_EN, and the channel's gain switches will use fur
 
 Both cells are laid out, and their layouts and netlists are written from the same sizes by
 ``python -m launchcells`` from launchcells/sink.py and launchcells/shifter.py. Every device is a
-thick-oxide kit device, so each cell lies in one thick-oxide region inside one closed substrate ring,
-the cell's only substrate tie, which is VSS. ``signoff run signoff/sensor_bias.toml`` signs both off
-at the five sensor-bias corners, on the extracted netlists.
+thick-oxide kit device, so each cell lies in one thick-oxide region inside one closed outer substrate
+ring. The substrate rings are the cell's only substrate ties, and all of them are on VSS. ``signoff
+run signoff/sensor_bias.toml`` signs both off at the five sensor-bias corners, on the extracted
+netlists, together with nine further shifter cells at other sizes, which it holds to DRC and LVS.
 
 Sink
 ====
@@ -96,7 +97,7 @@ the same gradient as the outputs.
      - as the row
      - 2 per row
 
-The layout is one strip 1034 µm long and 30 µm high, and signoff gives its area as 31588 µm². The
+The layout is one strip 1034 µm long and 30 µm high, and signoff gives its area as 31609 µm². The
 shifter is at its left end. The reference row follows in its own VDDIO well ring, with MPS beside the
 interleaved MPA and MPB (ABBA) between dummies. The mirror row fills the rest, with 88 devices of
 25 µm fingers between two dummies. Its source and output buses are 12 µm and 9 µm of metal2 with
@@ -162,9 +163,112 @@ fs_cold_split``.
      - 1.5
      - 0.5
 
-The layout is 25 µm by 30 µm, and signoff gives its area as 771 µm². The n-channel devices sit in a
-row at the bottom and the two wells above them, with a routing channel below, between and above,
-and metal4 jumpers on the right.
+The layout is 25.9 µm by 30.6 µm, and signoff gives its area as 792 µm². The n-channel devices sit in
+a row at the bottom inside a substrate ring of their own, and the two wells above them, with a routing
+channel below, between and above, and metal4 jumpers on the right. The cell's outer substrate ring
+encloses all of it. Every source and drain stripe of every finger has its own riser to its net's
+track. The gate contacts of a device's fingers are joined in metal1 on the side that faces the middle
+channel, and the riser lands on the middle finger's contact. The n-channel devices are spaced 1.92 µm
+apart, so that the row grows with their widths across the fingers.
+
+In the middle channel the gate risers of MI1 and MN1 and the one of MI2 all end on A's track, from
+below and from above. The DVDD well therefore moves right from its first place, in steps of 5 nm,
+until the riser of MI2 lies at least 0.6 µm from the other two. At the default sizes it stays in its
+first place. AB's track lies below A's, so that the riser of MN2, which ends on AB's track, never
+reaches the risers that come down from the wells.
+
+Accepted sizes
+--------------
+
+ShifterSizes gives W of one finger, L and the number of fingers of each pair of devices. The netlist
+writer and the layout accept every size that the kit and its models accept, and refuse the rest with
+a message that names the limit:
+
+* W of at least 0.42 µm, the kit's least thick-oxide width.
+* L from 0.5 µm, the kit's least thick-oxide length, to 20.2 µm, where the models end.
+* A total width W·nf of at most 100 µm, where the models end.
+* Each size on the generator's 0.01 µm grid.
+
+In addition, every diffusion must lie less than 15 µm from the taps of its ring (LU.2 and LU.3). The
+n-channel row and each well have a ring of their own, so the taps lie above and below every device.
+Fingers up to 26.51 µm wide (n-channel) and 26.39 µm wide (p-channel) are therefore accepted at any L
+and number of fingers. A wider finger is accepted only where the device is narrow enough across its
+fingers for a side of its ring to reach it, such as a pull-down of 100 µm in one finger. The layout
+function measures each distance and refuses a device that lies too far. The netlist is still written
+for such a size, because the limit belongs to the layout.
+
+The cells below are built by ``make`` and signed off in signoff/sensor_bias.toml beside the default
+shifter. Signoff holds them to DRC and LVS, and the benches run on the default shifter only.
+
+.. list-table:: Shifter cells at the edges of the accepted sizes, each Size(W, L, fingers)
+   :header-rows: 1
+
+   * - Cell
+     - Sizes that differ from the default
+     - Size (µm)
+   * - lc_level_shifter_fingers
+     - every device of 0.42 µm fingers: MI1 (0.42, 0.5, 2), MI2 (0.42, 0.5, 3), MN1 and MN2
+       (0.42, 0.5, 4), MP1 and MP2 (0.42, 0.5, 2)
+     - 29.1 by 22.4
+   * - lc_level_shifter_tall
+     - MN1 and MN2 (100, 0.5, 1), the widest total width
+     - 25.9 by 124.6
+   * - lc_level_shifter_wide
+     - MI2 (26.39, 20.2, 2), MN1 and MN2 (26.51, 20.2, 3), the widest fingers that the taps reach
+       across devices of the longest L
+     - 136.9 by 74.5
+
+The six cells lc_level_shifter_draw_1 to lc_level_shifter_draw_6 hold sizes from a random draw with
+W from 0.42 to 20 µm, L from 0.5 to 1.5 µm and up to four fingers. Each of them was drawn with DRC
+errors and LVS mismatches before every finger was wired and the n-channel devices were spaced by
+their widths. All six are now accepted and signed off.
+
+.. list-table:: Sizes of the drawn random cells, each Size(W, L, fingers)
+   :header-rows: 1
+
+   * - Cell
+     - MI1
+     - MI2
+     - MN1 and MN2
+     - MP1 and MP2
+   * - lc_level_shifter_draw_1
+     - (3.6, 0.82, 3)
+     - (7.49, 1.44, 1)
+     - (18.21, 1.09, 2)
+     - (0.95, 0.7, 1)
+   * - lc_level_shifter_draw_2
+     - (2.32, 1.1, 2)
+     - (4.31, 1.19, 1)
+     - (12.75, 0.81, 1)
+     - (2.63, 1.02, 3)
+   * - lc_level_shifter_draw_3
+     - (1.35, 1.48, 4)
+     - (2.05, 1.47, 1)
+     - (3.84, 1.29, 4)
+     - (1.71, 0.66, 1)
+   * - lc_level_shifter_draw_4
+     - (3.35, 0.6, 4)
+     - (3.09, 0.54, 1)
+     - (3.98, 1.34, 4)
+     - (4.24, 0.9, 1)
+   * - lc_level_shifter_draw_5
+     - (1.81, 1.12, 2)
+     - (7.89, 1.02, 1)
+     - (4.95, 1.22, 3)
+     - (1.32, 1.04, 3)
+   * - lc_level_shifter_draw_6
+     - (0.89, 0.96, 4)
+     - (2.98, 1.06, 1)
+     - (16.47, 0.75, 3)
+     - (1.41, 0.55, 2)
+
+The sink draws its shifter with the same code. Its top channel is raised above the reference's well
+where the shifter is shorter than the default, so that the VDDIO riser still ties the well and the
+YB riser comes down to the switch's gate bus. A sink with the shifter of lc_level_shifter_fingers
+was DRC- and LVS-clean in a scratch run of signoff's drc and lvs checks, which CI does not repeat;
+before the top channel was raised, LVS found the reference's well unconnected there. A shifter taller than the default is refused in the
+sink: the sink's substrate ring grows with it, and a pull-down of 6.5 µm in place of 6 µm already
+puts the mirror row's first dummy 15.04 µm from the ring's taps.
 
 Benches
 =======
@@ -331,28 +435,28 @@ the other corners, all at 1 mA and 3.3 V. The limit is ±10 %.
      - Flipped
      - Static VDDIO current, worse state (nA)
    * - tt
-     - 5.13
-     - 2.14
+     - 5.12
+     - 2.12
      - 1
      - 0.0136
    * - ss_hot
-     - 6.18
-     - 2.59
+     - 6.17
+     - 2.57
      - 1
      - 0.0898
    * - ff_cold
      - 4.13
-     - 1.75
+     - 1.74
      - 1
      - 0.0067
    * - ss_low_supply
      - 5.85
-     - 3.09
+     - 3.07
      - 1
      - 0.0060
    * - fs_cold_split
-     - 5.59
-     - 4.22
+     - 5.58
+     - 4.19
      - 1
      - 0.0072
 
@@ -434,14 +538,18 @@ schematic and layout alike:
      - The shifter's pull-downs are a tenth as wide (0.6 µm).
      - shifter_flip
 
-``make rings`` runs the ring check on both cells. It finds four closed rings in the sink (the
-substrate ring and three well rings) and three in the shifter, with every transistor inside one. The
+``make rings`` runs the ring check on every cell. It finds five closed rings in the sink (the outer
+substrate ring, the shifter's row ring and three well rings) and four in each shifter cell, with every
+transistor inside one. The
 cells hold no resistor, so the resistor width check does not apply. A ring's latch-up reach is
 checked for the transistors that it taps, the n-channel ones for a substrate ring and the p-channel
 ones in a well ring.
 
 tests/test_sensor_bias.py checks the netlists' structure and ratios, that each layout holds the same
-devices as its netlist, and the refusal of sizes that cannot be drawn. It also compares the shifter's
+devices as its netlist, that every finger's stripes and gate contacts are wired, that MI2's gate riser
+keeps its clearance, that the sink's top channel lies above its reference well, and the refusal of
+sizes that cannot be drawn. The shifter's accepted sizes are tested beside the primitives' ones in
+tests/test_sizes.py, each with the last accepted size and the first refused one. It also compares the shifter's
 static current with the leakage of its two off devices, MN2 and MP1 with A high, simulated alone with
 VDDIO across each at ss_hot. The two agree within 0.1 % (0.0890 nA on the schematic), against a
 tolerance of 20 %. tests/test_sensor_bias_benches.py runs both benches with ideal stand-in cells: a

@@ -5,9 +5,11 @@ from . import bias, channel, gm, mim_array, mirror, opamp, pair, res_array, ring
 from .magic import LayoutError
 from .mim_array import MimArraySizes
 from .mirror import MirrorSizes
+from .opamp import Size
 from .pair import PairSizes
 from .res_array import ResArraySizes
 from .rings import RingSizes
+from .shifter import ShifterSizes
 
 
 @dataclass(frozen=True)
@@ -37,6 +39,10 @@ def res_array_cell(sizes):
 
 def mim_array_cell(sizes):
     return Primitive(mim_array.mim_array_layout, mim_array.mim_array_schematic, sizes)
+
+
+def shifter_cell(sizes):
+    return Primitive(shifter.shifter_layout, shifter.shifter_schematic, sizes)
 
 
 def ring_cell(kind, sizes):
@@ -90,7 +96,29 @@ CELLS = {
     "lc_mirror_thick_wide": mirror_cell(MirrorSizes(device="nfet_g5v0d10v5", w=25.56, l=0.5, nf=2)),
 
     # sensor bias
-    "lc_level_shifter": Primitive(shifter.shifter_layout, shifter.shifter_schematic, shifter.ShifterSizes()),
+    "lc_level_shifter": shifter_cell(ShifterSizes()),
+
+    # every device at more than one finger of the narrowest width; the widest pull-down in one finger; the widest
+    # fingers that the taps reach across devices of the longest L
+    "lc_level_shifter_fingers": shifter_cell(ShifterSizes(inverter_n=Size(0.42, 0.5, 2), inverter_p=Size(0.42, 0.5, 3),
+                                                          pulldown=Size(0.42, 0.5, 4), load=Size(0.42, 0.5, 2))),
+    "lc_level_shifter_tall": shifter_cell(ShifterSizes(pulldown=Size(100, 0.5, 1))),
+    "lc_level_shifter_wide": shifter_cell(ShifterSizes(inverter_p=Size(26.39, 20.2, 2),
+                                                       pulldown=Size(26.51, 20.2, 3))),
+
+    # sizes of a random draw that were drawn with errors before each finger was wired
+    "lc_level_shifter_draw_1": shifter_cell(ShifterSizes(Size(3.6, 0.82, 3), Size(7.49, 1.44, 1),
+                                                         Size(18.21, 1.09, 2), Size(0.95, 0.7, 1))),
+    "lc_level_shifter_draw_2": shifter_cell(ShifterSizes(Size(2.32, 1.1, 2), Size(4.31, 1.19, 1),
+                                                         Size(12.75, 0.81, 1), Size(2.63, 1.02, 3))),
+    "lc_level_shifter_draw_3": shifter_cell(ShifterSizes(Size(1.35, 1.48, 4), Size(2.05, 1.47, 1),
+                                                         Size(3.84, 1.29, 4), Size(1.71, 0.66, 1))),
+    "lc_level_shifter_draw_4": shifter_cell(ShifterSizes(Size(3.35, 0.6, 4), Size(3.09, 0.54, 1),
+                                                         Size(3.98, 1.34, 4), Size(4.24, 0.9, 1))),
+    "lc_level_shifter_draw_5": shifter_cell(ShifterSizes(Size(1.81, 1.12, 2), Size(7.89, 1.02, 1),
+                                                         Size(4.95, 1.22, 3), Size(1.32, 1.04, 3))),
+    "lc_level_shifter_draw_6": shifter_cell(ShifterSizes(Size(0.89, 0.96, 4), Size(2.98, 1.06, 1),
+                                                         Size(16.47, 0.75, 3), Size(1.41, 0.55, 2))),
     "lc_sensor_sink": Primitive(sink.sink_layout, sink.sink_schematic, sink.SinkSizes()),
 }
 

@@ -444,6 +444,8 @@ class Cell:
     instances: list = field(default_factory=list)
     shapes: list = field(default_factory=list)
     ports: list = field(default_factory=list)
+    # (kind, inner box) of each tap ring drawn so far
+    rings: list = field(default_factory=list)
 
     def __post_init__(self):
         if self.kit != KIT:

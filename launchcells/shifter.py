@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .magic import Box, Cell, bounding
+from .magic import GRID_NM, Box, Cell, bounding
 from .netlist import Subckt
 from .opamp import Size
 from .rings import RING_CLEARANCE, draw_ring
@@ -26,9 +26,13 @@ SHIFTER_PORTS = ("A", "Y", "YB", "DVDD", "VDDIO", "VSS")
 # device rows and wells, in nm above the block's lower edge
 NMOS_Y = 4300
 WELL_GAP = 2500
-DEVICE_GAP = 3000
+# between the outlines of neighbouring n-channel devices, and of the two loads
+DEVICE_SPACING = 1920
+LOAD_SPACING = 3000
 WELL_SPACING = 3000
 PIN_INSET = 200
+# between two gate risers on A's track: the via2 pads on metal2 and their spacing
+RISER_CLEARANCE = 600
 CHANNEL_GAP = 800
 
 
@@ -55,54 +59,91 @@ def place(cell, name, polarity, size, x, y):
     return cell.place(name, THICK[polarity], x, y, w=size.w, l=size.l, nf=size.nf)
 
 
-def source_drain(instance):
-    stripes = instance.terminals("stripes")
-    return stripes[0], stripes[-1]
+def stripes_and_nets(instance, source, drain):
+    """Each diffusion stripe of a device with the net it joins: sources and drains alternate from the left."""
+    return [(stripe, drain if index % 2 else source) for index, stripe in enumerate(instance.terminals("stripes"))]
 
 
-def shifter_block(cell, x, y, sizes=ShifterSizes(), prefix="s"):
+def gate_pad(pads, middle, top):
+    """The contact on one side of a device's gates that its riser lands on: the middle finger's.
+
+    Between two fingers the riser's metal1 pad would come too near the diffusion stripe below it.
+    """
+    side = sorted((pad for pad in pads if (pad.cy > middle) == top), key=lambda pad: pad.x1)
+    return side[len(side) // 2], side
+
+
+def join_gates(cell, instance, top):
+    """The gate contacts on one side of a device, joined across its fingers in metal1; the riser's contact."""
+    pad, side = gate_pad(instance.terminals("gates"), instance.box.cy, top)
+    if len(side) > 1:
+        cell.paint("m1", bounding(side))
+    return pad
+
+
+def clear_of(geometry, x, taken):
+    """The least x from x up at which a p-channel device's gate riser keeps clear of the risers at taken."""
+    pad, _side = gate_pad(geometry.terminals["gates"], geometry.box.cy, top=False)
+    while any(abs(x + pad.cx - one) < RISER_CLEARANCE for one in taken):
+        x += GRID_NM
+    return x
+
+
+def shifter_block(cell, x, y, sizes=ShifterSizes(), prefix="s", top_above=0):
     """The shifter's devices, wells and wiring from (x, y) nm up and to the right; its three channels.
 
-    The channels are left open so that the cell around the block can add pins to them before finishing them.
+    The channels are left open so that the cell around the block can add pins to them before finishing them. The
+    top channel's tracks lie above top_above nm, so that the cell around can reach them from below.
     """
     bottom = Channel(cell, ("VSS", "AB", "YB", "Y"), y + TRACK // 2)
     nmos_y = y + NMOS_Y
     inverter_n = place(cell, f"{prefix}mi1", "n", sizes.inverter_n, x + 1000, nmos_y)
-    pulldown_1 = place(cell, f"{prefix}mn1", "n", sizes.pulldown, x + 1000 + DEVICE_GAP, nmos_y)
-    pulldown_2 = place(cell, f"{prefix}mn2", "n", sizes.pulldown, x + 1000 + 2 * DEVICE_GAP, nmos_y)
+    pulldown_1 = place(cell, f"{prefix}mn1", "n", sizes.pulldown, inverter_n.box.x2 + DEVICE_SPACING, nmos_y)
+    pulldown_2 = place(cell, f"{prefix}mn2", "n", sizes.pulldown, pulldown_1.box.x2 + DEVICE_SPACING, nmos_y)
     nmos = (inverter_n, pulldown_1, pulldown_2)
     nmos_top = max(one.box.y2 for one in nmos)
-    middle = Channel(cell, ("A", "AB", "Y", "YB"), nmos_top + CHANNEL_GAP + TRACK // 2)
 
-    # p-channel devices, their bottoms level, in a DVDD well and a VDDIO well
+    # a substrate ring of the row's own keeps every n-channel diffusion within the taps' latch-up reach
+    row_ring = draw_ring(cell, bounding(one.box for one in nmos).grown(RING_CLEARANCE), "p", thick=True)
+    # AB's track lies below A's, so that an n-channel gate's riser, which reaches A or AB, stays below every
+    # p-channel gate's riser, which reaches A, Y or YB, where the two meet at one x
+    middle = Channel(cell, ("AB", "A", "Y", "YB"), nmos_top + CHANNEL_GAP + TRACK // 2)
+
+    # p-channel devices, their bottoms level, in a DVDD well and a VDDIO well; the inverter's gate riser meets
+    # the n-channel ones on A's track, so the well moves right until the two are apart
     pmos_y = nmos_top + WELL_GAP + 2 * RING_CLEARANCE
-    inverter_p = place(cell, f"{prefix}mi2", "p", sizes.inverter_p, x + 1000 + RING_CLEARANCE + 600, pmos_y)
+    taken = [gate_pad(one.terminals("gates"), one.box.cy, top=True)[0].cx for one in (inverter_n, pulldown_1)]
+    inverter_geometry = cell.geometry(THICK["p"], w=sizes.inverter_p.w, l=sizes.inverter_p.l, nf=sizes.inverter_p.nf)
+    inverter_x = clear_of(inverter_geometry, x + 1000 + RING_CLEARANCE + 600, taken)
+    inverter_p = place(cell, f"{prefix}mi2", "p", sizes.inverter_p, inverter_x, pmos_y)
     dvdd_inner = inverter_p.box.grown(RING_CLEARANCE)
     load_x = dvdd_inner.x2 + 2 * 1000 + WELL_SPACING + RING_CLEARANCE
     load_1 = place(cell, f"{prefix}mp1", "p", sizes.load, load_x, pmos_y)
-    load_2 = place(cell, f"{prefix}mp2", "p", sizes.load, load_1.box.x2 + DEVICE_GAP, pmos_y)
+    load_2 = place(cell, f"{prefix}mp2", "p", sizes.load, load_1.box.x2 + LOAD_SPACING, pmos_y)
     vddio_inner = bounding([load_1.box, load_2.box]).grown(RING_CLEARANCE)
     dvdd_ring = draw_ring(cell, dvdd_inner, "n", thick=True)
     vddio_ring = draw_ring(cell, vddio_inner, "n", thick=True)
     well_top = max(dvdd_inner.y2, vddio_inner.y2) + 1000
-    top = Channel(cell, ("DVDD", "VDDIO", "AB", "YB", "Y"), well_top + CHANNEL_GAP + TRACK // 2)
+    top = Channel(cell, ("DVDD", "VDDIO", "AB", "YB", "Y"), max(well_top + CHANNEL_GAP, top_above) + TRACK // 2)
 
     # n-channel sources and drains down to the bottom channel, gates up to the middle one
     for instance, drain_net, gate_net in ((inverter_n, "AB", "A"), (pulldown_1, "YB", "A"),
                                           (pulldown_2, "Y", "AB")):
-        source, drain = source_drain(instance)
-        bottom.pin("VSS", source.cx, source.y1 + PIN_INSET)
-        bottom.pin(drain_net, drain.cx, drain.y1 + PIN_INSET)
-        pad = max(instance.terminals("gates"), key=lambda box: box.cy)
+        for stripe, net in stripes_and_nets(instance, "VSS", drain_net):
+            bottom.pin(net, stripe.cx, stripe.y1 + PIN_INSET)
+        pad = join_gates(cell, instance, top=True)
         middle.pin(gate_net, pad.cx, pad.cy)
+
+    # the row's ring to VSS where the inverter's first source riser crosses it
+    source = inverter_n.terminals("stripes")[0]
+    cell.via("via1", source.cx, row_ring[0].cy)
 
     # p-channel sources and drains up to the top channel, gates down to the middle one
     for instance, supply, drain_net, gate_net in ((inverter_p, "DVDD", "AB", "A"), (load_1, "VDDIO", "YB", "Y"),
                                                   (load_2, "VDDIO", "Y", "YB")):
-        source, drain = source_drain(instance)
-        top.pin(supply, source.cx, source.y2 - PIN_INSET)
-        top.pin(drain_net, drain.cx, drain.y2 - PIN_INSET)
-        pad = min(instance.terminals("gates"), key=lambda box: box.cy)
+        for stripe, net in stripes_and_nets(instance, supply, drain_net):
+            top.pin(net, stripe.cx, stripe.y2 - PIN_INSET)
+        pad = join_gates(cell, instance, top=False)
         middle.pin(gate_net, pad.cx, pad.cy)
 
     # well taps to their supplies

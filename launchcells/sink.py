@@ -92,7 +92,7 @@ def sink_schematic(sizes=SinkSizes(), name="lc_sensor_sink"):
 def sink_layout(sizes=SinkSizes(), cache=None, name="lc_sensor_sink"):
     check(sizes)
     cell = Cell(name, **({"cache": cache} if cache else {}))
-    bottom, middle, top = shifter_block(cell, 0, 0, sizes.shifter)
+    bottom, middle, top = shifter_block(cell, 0, 0, sizes.shifter, top_above=reference_top(cell, sizes))
     x = cell.extent().x2 + BLOCK_GAP
 
     # reference row: the switch, then the diode and copy between dummies
@@ -212,6 +212,17 @@ def sink_layout(sizes=SinkSizes(), cache=None, name="lc_sensor_sink"):
     cell.port("VDDIO", "m3", end_of(tracks["top"]["VDDIO"]))
     cell.port("VSS", "m3", Box(middle_x - 1000, straps["VSS"].y1, middle_x + 1000, straps["VSS"].y2))
     return cell
+
+
+def reference_top(cell, sizes):
+    """The top of the reference's well ring, in nm, found from its devices' gate contacts before they are placed.
+
+    The VDDIO riser ties the well on its way up to the shifter's top channel, and the YB riser comes down to
+    the switch's gate bus, so that channel must lie above the ring.
+    """
+    pads = [pad for size in (sizes.switch, sizes.reference)
+            for pad in cell.geometry(THICK["p"], w=size.w, l=size.l, nf=size.nf).terminals["gates"]]
+    return PMOS_Y + max(pad.y2 for pad in pads) + 600 + GATE_BUS + RING_CLEARANCE + TAP_BAND + WELL_OVERLAP_THICK
 
 
 def column(cell, unit, stripe, line):

@@ -313,8 +313,8 @@ def test_widest_corner_that_magic_draws_passes(tmp_path, capsys, monkeypatch):
 
 # built cells
 
-# the substrate ring and one well ring for each p-channel group
-WELL_RINGS = {"lc_level_shifter": 2, "lc_sensor_sink": 3}
+# besides the outer substrate ring: the shifter's n-channel row ring and one well ring for each p-channel group
+INNER_RINGS = {name: 3 for name in CELLS if name.startswith("lc_level_shifter")} | {"lc_sensor_sink": 4}
 
 
 # these read what make built, so make unit runs make first
@@ -322,5 +322,5 @@ WELL_RINGS = {"lc_level_shifter": 2, "lc_sensor_sink": 3}
 def test_built_cell_passes(capsys, cell):
     status, out = run(capsys, BUILT / f"{cell}.gds")
     assert status == 0, out
-    rings = 1 + WELL_RINGS.get(cell, 0)
+    rings = 1 + INNER_RINGS.get(cell, 0)
     assert out.startswith(f"{cell}: {rings} closed ring{'s' if rings > 1 else ''}, ")

@@ -9,7 +9,9 @@ from launchcells.mim_array import METAL4_SPACING, MimArraySizes, TRACK_SPACING, 
 from launchcells.mirror import MirrorSizes, mirror_layout, mirror_schematic
 from launchcells.pair import PairSizes, pair_layout, pair_schematic
 from launchcells.res_array import ResArraySizes, res_array_layout, res_array_schematic
+from launchcells.opamp import Size
 from launchcells.rings import RingSizes, check_hole, reach, ring_layout, ring_schematic
+from launchcells.shifter import ShifterSizes, shifter_layout, shifter_schematic
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -243,6 +245,37 @@ def test_fingers_past_the_taps_reach_are_refused(cache, layout, schematic, insid
 
     with pytest.raises(LayoutError, match="LU.2 and LU.3 need less than 15 um"):
         layout(past, cache)
+
+
+@pytest.mark.parametrize("inside, past, message", [
+    (ShifterSizes(pulldown=Size(0.42, 0.5, 4)), ShifterSizes(pulldown=Size(0.41, 0.5, 4)),
+     "nfet_g5v0d10v5: w = 0.41 um is below the kit minimum of 0.42 um"),
+    (ShifterSizes(load=Size(1.5, 0.5, 2)), ShifterSizes(load=Size(1.5, 0.49, 2)),
+     "pfet_g5v0d10v5: l = 0.49 um is below the kit minimum of 0.5 um"),
+    (ShifterSizes(inverter_n=Size(1, 20.2, 2)), ShifterSizes(inverter_n=Size(1, 20.21, 2)),
+     "nfet_g5v0d10v5: l = 20.21 um is above the 20.2 um that the kit's models cover"),
+    (ShifterSizes(pulldown=Size(100, 0.5, 1)), ShifterSizes(pulldown=Size(100.01, 0.5, 1)),
+     "the total width w·nf = 100.01 um is above the 100 um"),
+    (ShifterSizes(pulldown=Size(25, 0.5, 4)), ShifterSizes(pulldown=Size(25.01, 0.5, 4)),
+     "the total width w·nf = 100.04 um is above the 100 um"),
+])
+def test_shifter_limits(cache, inside, past, message):
+    agree(*both(shifter_layout, shifter_schematic, inside, cache))
+    refused_by_both(shifter_layout, shifter_schematic, past, cache, message)
+
+
+@pytest.mark.parametrize("inside, past, device", [
+    (ShifterSizes(pulldown=Size(26.51, 20.2, 3)), ShifterSizes(pulldown=Size(26.52, 20.2, 3)), "smn1"),
+    (ShifterSizes(inverter_n=Size(26.51, 20.2, 3)), ShifterSizes(inverter_n=Size(26.52, 20.2, 3)), "smi1"),
+    (ShifterSizes(inverter_p=Size(26.39, 20.2, 2)), ShifterSizes(inverter_p=Size(26.4, 20.2, 2)), "smi2"),
+    (ShifterSizes(load=Size(26.39, 20.2, 2)), ShifterSizes(load=Size(26.4, 20.2, 2)), "smp1"),
+])
+def test_shifter_fingers_past_the_taps_reach_are_refused(cache, inside, past, device):
+    agree(*both(shifter_layout, shifter_schematic, inside, cache))
+    shifter_schematic(past)
+
+    with pytest.raises(LayoutError, match=f"diffusion of {device} lies 15 um from the ring's tap contacts"):
+        shifter_layout(past, cache)
 
 
 @pytest.mark.parametrize("box, expected", [

@@ -14,10 +14,10 @@ Each cell is a Python function of its sizes. It returns a placed layout, which l
 | lc_mim_array | cap_mim_m3_1 units of two ratioed capacitors in a common-centroid core, a ring of dummy units, in a closed p+ tap ring | TA, TB, BOT, SUB |
 | lc_ring_p | closed p+ tap ring around a given box | SUB |
 | lc_ring_n | closed n-well tap ring around a given box | WELL |
-| lc_level_shifter | thick-oxide inverter on DVDD, two pull-downs and cross-coupled loads on VDDIO, in a closed p+ tap ring with a well ring for each supply | A, Y, YB, DVDD, VDDIO, VSS |
+| lc_level_shifter | thick-oxide inverter on DVDD, two pull-downs and cross-coupled loads on VDDIO, in a closed p+ tap ring with a p+ tap ring around the n-channel row and a well ring for each supply | A, Y, YB, DVDD, VDDIO, VSS |
 | lc_sensor_sink | level shifter, VDDIO switch, 1:1 p-channel reference and 1:10 thick-oxide mirror that sinks ten times the ISET current, in one closed p+ tap ring | ISET, ISNK, SINK_EN, DVDD, VDDIO, VSS |
 
-launchcells/cells.py names every cell that `make` builds: the defaults above and, for each primitive, cells at the edges of its accepted sizes, which signoff/primitives.toml signs off with the defaults. A size that a primitive cannot draw clean, or that the kit's models do not cover, is refused before Magic runs. doc/primitives.rst describes each primitive, its sizes, their accepted ranges and its characterised figures. The op amp (lc_opamp) and the bias (lc_bias) exist as schematics, written by launchcells/opamp.py and launchcells/bias.py and characterised by the opamp_step, opamp_op and bias_startup benches of signoff/channel.toml, as doc/opamp_bias.rst describes. The sensor-bias sink and the level shifter are signed off by signoff/sensor_bias.toml, as doc/sensor_bias.rst describes. The channel (lc_channel), its transconductor (lc_gm) and the two-channel cell (lc_channel_pair) exist as schematics, written by launchcells/channel.py and launchcells/gm.py, and `signoff run signoff/channel.toml` holds each row of the specification to the channel's schematic with the ac, dc, noise, stress, settle and startup benches and plants the two faults of tests/faults in a copy, as doc/channel.rst describes. signoff/pending lists every part of the specification that is not built or not met.
+launchcells/cells.py names every cell that `make` builds: the defaults above and, for each primitive, cells at the edges of its accepted sizes, which signoff/primitives.toml signs off with the defaults. A size that a primitive cannot draw clean, or that the kit's models do not cover, is refused before Magic runs. doc/primitives.rst describes each primitive, its sizes, their accepted ranges and its characterised figures. The op amp (lc_opamp) and the bias (lc_bias) exist as schematics, written by launchcells/opamp.py and launchcells/bias.py and characterised by the opamp_step, opamp_op and bias_startup benches of signoff/channel.toml, as doc/opamp_bias.rst describes. The sensor-bias sink and the level shifter are signed off by signoff/sensor_bias.toml, as doc/sensor_bias.rst describes, with shifter cells at the edges of its accepted sizes and at six sizes of a random draw. The channel (lc_channel), its transconductor (lc_gm) and the two-channel cell (lc_channel_pair) exist as schematics, written by launchcells/channel.py and launchcells/gm.py, and `signoff run signoff/channel.toml` holds each row of the specification to the channel's schematic with the ac, dc, noise, stress, settle and startup benches and plants the two faults of tests/faults in a copy, as doc/channel.rst describes. signoff/pending lists every part of the specification that is not built or not met.
 
 ## Tools
 
