@@ -16,9 +16,10 @@ SHIFTERS = lc_level_shifter lc_level_shifter_fingers lc_level_shifter_tall lc_le
 	lc_level_shifter_draw_1 lc_level_shifter_draw_2 lc_level_shifter_draw_3 lc_level_shifter_draw_4 \
 	lc_level_shifter_draw_5 lc_level_shifter_draw_6
 SENSOR_BIAS = $(SHIFTERS) lc_sensor_sink
-CELLS = $(PAIRS) $(MIRRORS) $(RES_ARRAYS) $(MIM_ARRAYS) $(RINGS) $(SENSOR_BIAS)
+STAGES = lc_opamp lc_bias
+CELLS = $(PAIRS) $(MIRRORS) $(RES_ARRAYS) $(MIM_ARRAYS) $(RINGS) $(SENSOR_BIAS) $(STAGES)
 # cells with a schematic and no layout yet
-SCHEMATICS = lc_opamp lc_bias lc_gm lc_channel lc_channel_pair
+SCHEMATICS = lc_gm lc_channel lc_channel_pair
 CONFIGS = primitives channel sensor_bias
 
 # python sources of each cell, so that a change rebuilds only the cells it touches
@@ -31,8 +32,10 @@ $(foreach cell,$(MIM_ARRAYS),$(eval SOURCES_$(cell) = launchcells/rings.py launc
 $(foreach cell,$(SHIFTERS),$(eval SOURCES_$(cell) = launchcells/rings.py launchcells/route.py launchcells/opamp.py \
 	launchcells/shifter.py))
 SOURCES_lc_sensor_sink = $(SOURCES_lc_level_shifter) launchcells/rows.py launchcells/sink.py
-SOURCES_lc_opamp = launchcells/opamp.py
-SOURCES_lc_bias = launchcells/opamp.py launchcells/bias.py
+SOURCES_lc_opamp = launchcells/opamp.py launchcells/opamp_layout.py launchcells/floorplan.py launchcells/rings.py launchcells/rows.py \
+	launchcells/route.py
+SOURCES_lc_bias = launchcells/opamp.py launchcells/bias.py launchcells/bias_layout.py launchcells/rings.py \
+	launchcells/rows.py launchcells/route.py
 SOURCES_lc_gm = launchcells/opamp.py launchcells/pair.py launchcells/gm.py
 SOURCES_lc_channel = $(SOURCES_lc_gm) launchcells/bias.py launchcells/res_array.py launchcells/shifter.py \
 	launchcells/channel.py
@@ -88,11 +91,31 @@ build/density/currents.txt: benches/density/res_array.sp netlists/lc_res_array.s
 	rm -f $@
 	cd build/density && ngspice -b res_array.sp > ngspice.out 2>&1
 
+# device currents and recorded wires of the cells held by the metal width check, one folder for each cell
+METAL_CELLS = lc_sensor_sink lc_opamp lc_bias
+
+build/density/lc_%/currents.txt: benches/density/%.sp netlists/lc_%.spice
+	@mkdir -p $(@D)
+	sed -e "s|@PDK_ROOT@|$(PDK_ROOT)|" -e "s|@ROOT@|$(CURDIR)|" $< > $(@D)/bench.sp
+	rm -f $@
+	cd $(@D) && ngspice -b bench.sp > ngspice.out 2>&1
+
+build/density/%/wires.txt: $(COMMON) $$(SOURCES_$$*)
+	$(PYTHON) -m launchcells wires $* $@
+
+# every check runs, and the target fails when any of them fails or cannot run
 density: build/density/currents.txt
-	$(PYTHON) -m launchcells.density netlists/lc_res_array.spice $<
+	@status=0; \
+	echo "$(PYTHON) -m launchcells.density netlists/lc_res_array.spice $<"; \
+	$(PYTHON) -m launchcells.density netlists/lc_res_array.spice $< || status=1; \
+	for cell in $(METAL_CELLS); do \
+		$(MAKE) --no-print-directory build/density/$$cell/currents.txt build/density/$$cell/wires.txt && \
+		echo "$(PYTHON) -m launchcells.metal build/density/$$cell/wires.txt build/density/$$cell/currents.txt" && \
+		$(PYTHON) -m launchcells.metal build/density/$$cell/wires.txt build/density/$$cell/currents.txt || status=1; \
+	done; exit $$status
 
 # hand analysis of gain against the channel schematic's simulated gain, and its noise with the pass gates' 4kT/g_ds
-analysis: $(VENV)/bin/pytest $(SCHEMATICS:%=netlists/%.spice)
+analysis: $(VENV)/bin/pytest $(SCHEMATICS:%=netlists/%.spice) $(STAGES:%=netlists/%.spice)
 	$(VENV)/bin/python -m launchcells.analysis
 
 signoff: all

@@ -1,8 +1,8 @@
-bias start-up and power-down: lc_bias feeding lc_opamp from zero supplies, then PD high for 5 us and released
+bias start-up and power-down: lc_bias feeding lc_opamp from zero supply, then PD high for 5 us and released
 
-* AVDD, DVDD and VDDIO ramp from zero in 1 us; PD rises at 6 us and falls at 11 us
+* AVDD ramps from zero in 1 us; PD rises at 3 us and falls at 8 us
 Vdd avdd 0 pwl(0 0 1u {vdd})
-Vpd pd 0 pwl(0 0 6u 0 6.01u {vdd} 11u {vdd} 11.01u 0)
+Vpd pd 0 pwl(0 0 3u 0 3.01u {vdd} 8u {vdd} 8.01u 0)
 
 Xbias iopa iopb igma igmb pd avddb vss lc_bias
 Vbias avdd avddb 0
@@ -31,71 +31,54 @@ Cfar far 0 6p
 .control
 set noaskquit
 
+* every read is a net or a source of this bench, so that the bench also runs on the extracted cells.
+* The supply and PD corners are breakpoints, and the fast part of each recovery is taken in steps near
+* 0.2 ns. The 10 ns maximum step sets the resolution of the slow tail, about a tenth of the recovery.
+tran 5n 10u 0 10n
+let iref = i(Vib)
+let output = v(out)
+
+* final values at the end of each window
+meas tran iref_ramp find iref at=2.9u
+meas tran out_ramp find output at=2.9u
+meas tran iref_pd find iref at=9.9u
+meas tran out_pd find output at=9.9u
+meas tran bias_supply find i(Vbias) at=2.9u
+
+* AVDD current over the last 1.9 us of the PD-high interval
+meas tran supply_pd avg i(Vdd) from=6u to=7.9u
+
 * recovery: the last time that the op amp's bias current or its output leaves 1 % of its final value,
-* after the end of the ramp (final at 5.9 us) and after the fall of PD (final at 19.9 us); a signal that
-* is still outside at the end of its window counts as 99 us
-foreach startup 1 0
-  if $startup = 0
-    alter @m.xbias.xmsu3.msky130_fd_pr__nfet_01v8[m]=1e-9
-  end
-  tran 5n 20u 0 5n
-  let iref = i(Vib)
-  let output = v(out)
-  if $startup = 1
-    meas tran iref_ramp find iref at=5.9u
-    meas tran out_ramp find output at=5.9u
-    meas tran iref_pd find iref at=19.9u
-    meas tran out_pd find output at=19.9u
-    meas tran supply_pd avg i(Vdd) from=9u to=10.9u
-    meas tran bias_supply find i(Vbias) at=5.9u
-    let bias_ua = 1e6 * bias_supply
-    set bias_ua = "$&bias_ua"
-    let pd_current_ua = -1e6 * supply_pd
-    set iref_ramp = "$&iref_ramp"
-    set out_ramp = "$&out_ramp"
-    set pd_current_ua = "$&pd_current_ua"
-  else
-    let iref_ramp = $iref_ramp
-    let out_ramp = $out_ramp
-    let iref_pd = $iref_ramp
-    let out_pd = $out_ramp
-  end
-  let error_iref_ramp = abs(iref - iref_ramp) - 0.01 * abs(iref_ramp)
-  let error_out_ramp = abs(output - out_ramp) - 0.01 * abs(out_ramp)
-  let error_iref_pd = abs(iref - iref_pd) - 0.01 * abs(iref_pd)
-  let error_out_pd = abs(output - out_pd) - 0.01 * abs(out_pd)
-  let t_iref_ramp = 1u
-  let t_out_ramp = 1u
-  let t_iref_pd = 11.01u
-  let t_out_pd = 11.01u
-  meas tran t_iref_ramp when error_iref_ramp=0 cross=last from=1u to=5.9u
-  meas tran t_out_ramp when error_out_ramp=0 cross=last from=1u to=5.9u
-  meas tran t_iref_pd when error_iref_pd=0 cross=last from=11.01u to=19.9u
-  meas tran t_out_pd when error_out_pd=0 cross=last from=11.01u to=19.9u
-  meas tran end_iref_ramp find error_iref_ramp at=5.85u
-  meas tran end_out_ramp find error_out_ramp at=5.85u
-  meas tran end_iref_pd find error_iref_pd at=19.85u
-  meas tran end_out_pd find error_out_pd at=19.85u
-  let ramp = 1e6 * (max(t_iref_ramp, t_out_ramp) - 1u)
-  let release = 1e6 * (max(t_iref_pd, t_out_pd) - 11.01u)
-  if max(end_iref_ramp, end_out_ramp) > 0
-    let ramp = 99
-  end
-  if max(end_iref_pd, end_out_pd) > 0
-    let release = 99
-  end
-  let recover = max(ramp, release)
-  set recover_$startup = "$&recover"
-  set ramp_$startup = "$&ramp"
-  set release_$startup = "$&release"
+* after the end of the ramp and after the fall of PD; a signal that is still outside 50 ns before the end
+* of its window counts as 99 us
+let error_iref_ramp = abs(iref - iref_ramp) - 0.01 * abs(iref_ramp)
+let error_out_ramp = abs(output - out_ramp) - 0.01 * abs(out_ramp)
+let error_iref_pd = abs(iref - iref_pd) - 0.01 * abs(iref_pd)
+let error_out_pd = abs(output - out_pd) - 0.01 * abs(out_pd)
+let t_iref_ramp = 1u
+let t_out_ramp = 1u
+let t_iref_pd = 8.01u
+let t_out_pd = 8.01u
+meas tran t_iref_ramp when error_iref_ramp=0 cross=last from=1u to=2.9u
+meas tran t_out_ramp when error_out_ramp=0 cross=last from=1u to=2.9u
+meas tran t_iref_pd when error_iref_pd=0 cross=last from=8.01u to=9.9u
+meas tran t_out_pd when error_out_pd=0 cross=last from=8.01u to=9.9u
+meas tran end_iref_ramp find error_iref_ramp at=2.85u
+meas tran end_out_ramp find error_out_ramp at=2.85u
+meas tran end_iref_pd find error_iref_pd at=9.85u
+meas tran end_out_pd find error_out_pd at=9.85u
+let recover_ramp_us = 1e6 * (max(t_iref_ramp, t_out_ramp) - 1u)
+let recover_pd_us = 1e6 * (max(t_iref_pd, t_out_pd) - 8.01u)
+if max(end_iref_ramp, end_out_ramp) > 0
+  let recover_ramp_us = 99
 end
-let recover_us = $recover_1
-let recover_ramp_us = $ramp_1
-let recover_pd_us = $release_1
-let recover_us_without_startup = $recover_0
-let pd_current_ua = $pd_current_ua
-let iref_ua = 1e6 * $iref_ramp
-let bias_ua = $bias_ua
-print recover_us recover_ramp_us recover_pd_us recover_us_without_startup pd_current_ua iref_ua bias_ua
+if max(end_iref_pd, end_out_pd) > 0
+  let recover_pd_us = 99
+end
+let recover_us = max(recover_ramp_us, recover_pd_us)
+let pd_current_ua = -1e6 * supply_pd
+let iref_ua = 1e6 * iref_ramp
+let bias_ua = 1e6 * bias_supply
+print recover_us recover_ramp_us recover_pd_us pd_current_ua iref_ua bias_ua
 .endc
 .end

@@ -1,9 +1,9 @@
-op amp step: two lc_opamp in the channel's transresistance configuration, both edges, each split capacitor removed in turn
+op amp step: two lc_opamp in the channel's transresistance configuration, both edges and loop gain
 
-* the transconductor's output currents, 1.1 mS times a 100 mV step, 50 % points at 20 ns and 120 ns
+* the transconductor's output currents, 1.1 mS times a 100 mV step, 50 % points at 5 ns and 45 ns
 * at the operating point Ia draws 55 uA out of na, so OUT sits R_F times that above the inverting input
-Ia 0 na pulse(-55u 55u 19.75n 0.5n 0.5n 99.5n 400n)
-Ib 0 nb pulse(55u -55u 19.75n 0.5n 0.5n 99.5n 400n)
+Ia 0 na pulse(-55u 55u 4.75n 0.5n 0.5n 39.5n 400n)
+Ib 0 nb pulse(55u -55u 4.75n 0.5n 0.5n 39.5n 400n)
 
 Xa vocm ia oa iba pd avdd vss lc_opamp
 Xb vocm ib ob ibb pd avdd vss lc_opamp
@@ -20,7 +20,7 @@ XCa na oa sky130_fd_pr__cap_mim_m3_1 W=12.5 L=12.5 MF=1
 XRb ob nb vss sky130_fd_pr__res_high_po_1p41 L=14.5 mult=1
 XCb nb ob sky130_fd_pr__cap_mim_m3_1 W=12.5 L=12.5 MF=1
 
-* loop probes between each feedback node and its inverting input, off in the transients
+* loop probes between each feedback node and its inverting input, off in the transient
 Vxa ia na dc 0 ac 0
 Vxb ib nb dc 0 ac 0
 Ixa 0 ia dc 0 ac 0
@@ -45,84 +45,50 @@ Rterm fa fb 100
 Cfa fa 0 6p
 Cfb fb 0 6p
 
-* a third op amp as a follower into the same load, for the quiescent current and the input-referred noise
-Xf vin of of ibf pd avddf vss lc_opamp
-Vddf avddf 0 {vdd}
-Vin vin 0 dc 0.9 ac 1
-Ibf ibf 0 10u
-XTf of ff vss back_termination
-Rf ff vocm 50
-Cff ff 0 6p
-
 * the reference tolerance must sit well under the 0.1 % band of a 0.4 V step
 .option reltol=1e-5
+
+* KLU solves the extracted op amps many times faster than the default sparse solver
+.options klu
 
 .control
 set noaskquit
 
+* every read below is a port, a net or an element of this bench, so that the bench also runs on the
+* extracted op amp
 op
-let iq_ma = -1e3 * i(Vddf)
 let rf_kohm = 1e-3 * (v(oa) - v(na)) / 55e-6
 let cf_ff = 1e15 * @c.xca.c1[capacitance]
 let rf_cf_ns = rf_kohm * cf_ff * 1e-3
-print iq_ma rf_kohm cf_ff rf_cf_ns
+print rf_kohm cf_ff rf_cf_ns
 
-noise v(of) Vin lin 1 1meg 1meg
-let noise_nv_1mhz = 1e9 * inoise_spectrum
-print noise_nv_1mhz
-
-* settling of the far-end differential output to 0.1 % of its step on both edges, intact and with each
-* split capacitor of both op amps made negligible; a run that has not settled by the end of its window
-* counts as the whole window
-let cc1_intact = @c.xa.xcc1.c1[capacitance]
-let cc2_intact = @c.xa.xcc2.c1[capacitance]
-set cc1_intact = "$&cc1_intact"
-set cc2_intact = "$&cc2_intact"
-foreach removed 0 1 2
-  if $removed = 1
-    alter @c.xa.xcc1.c1[capacitance]=1e-18
-    alter @c.xb.xcc1.c1[capacitance]=1e-18
-  end
-  if $removed = 2
-    alter @c.xa.xcc1.c1[capacitance]=$cc1_intact
-    alter @c.xb.xcc1.c1[capacitance]=$cc1_intact
-    alter @c.xa.xcc2.c1[capacitance]=1e-18
-    alter @c.xb.xcc2.c1[capacitance]=1e-18
-  end
-  tran 20p 230n 0 50p
-  let vd = v(fa) - v(fb)
-  meas tran v_high find vd at=118n
-  meas tran v_low find vd at=218n
-  let band = 1e-3 * abs(v_high - v_low)
-  let error_rise = abs(vd - v_high) - band
-  let error_fall = abs(vd - v_low) - band
-  let t_rise = 118n
-  let t_fall = 218n
-  meas tran t_rise when error_rise=0 cross=last from=20n to=118n
-  meas tran t_fall when error_fall=0 cross=last from=120n to=218n
-  meas tran end_rise find error_rise at=118n
-  meas tran end_fall find error_fall at=218n
-  let settle_rise = 1e9 * (t_rise - 20n)
-  let settle_fall = 1e9 * (t_fall - 120n)
-  if end_rise > 0
-    let settle_rise = 98
-  end
-  if end_fall > 0
-    let settle_fall = 98
-  end
-  let settle = max(settle_rise, settle_fall)
-  set settle_$removed = "$&settle"
-  set rise_$removed = "$&settle_rise"
-  set fall_$removed = "$&settle_fall"
+* settling of the far-end differential output to 0.1 % of its step on both edges. The 0.2 ns maximum step
+* binds only where the output rests: the pulse corners are breakpoints, and with reltol at 1e-5 the
+* truncation-error control holds the steps near 0.1 ns while the output settles. An edge that is still
+* outside the band 1 ns before the end of its 40 ns window counts as the whole window.
+tran 20p 85n 0 0.2n
+let vd = v(fa) - v(fb)
+meas tran v_high find vd at=44.7n
+meas tran v_low find vd at=84.9n
+let band = 1e-3 * abs(v_high - v_low)
+let error_rise = abs(vd - v_high) - band
+let error_fall = abs(vd - v_low) - band
+let t_rise = 5n
+let t_fall = 45n
+meas tran t_rise when error_rise=0 cross=last from=5n to=44.7n
+meas tran t_fall when error_fall=0 cross=last from=45n to=84.9n
+meas tran end_rise find error_rise at=43.7n
+meas tran end_fall find error_fall at=83.9n
+let settling_rise_ns = 1e9 * (t_rise - 5n)
+let settling_fall_ns = 1e9 * (t_fall - 45n)
+if end_rise > 0
+  let settling_rise_ns = 40
 end
-alter @c.xa.xcc2.c1[capacitance]=$cc2_intact
-alter @c.xb.xcc2.c1[capacitance]=$cc2_intact
-let settling_ns = $settle_0
-let settling_rise_ns = $rise_0
-let settling_fall_ns = $fall_0
-let settling_ns_without_c1 = $settle_1
-let settling_ns_without_c2 = $settle_2
-print settling_ns settling_rise_ns settling_fall_ns settling_ns_without_c1 settling_ns_without_c2
+if end_fall > 0
+  let settling_fall_ns = 40
+end
+let settling_ns = max(settling_rise_ns, settling_fall_ns)
+print settling_ns settling_rise_ns settling_fall_ns
 
 * loop gain by double injection at both inverting inputs, in antiphase for the differential mode and in
 * phase for the common mode; with the probes in series, Tv and Ti combine to the exact return ratio

@@ -5,21 +5,16 @@ Op amp and bias
 The op amp (lc_opamp) is the transresistance stage of each instrumentation amplifier. It forces the
 transconductor's output current through R_F and drives its output through the 50 Ω
 back-termination into the far-end load. The bias (lc_bias) sets one reference current and sinks a
-copy of it from each stage of the channel. Both exist as schematics only. Their netlists in
-netlists/ are written by ``python -m launchcells netlist`` from the sizes in launchcells/opamp.py
-and launchcells/bias.py, and every element is a kit device.
+copy of it from each stage of the channel. Both are laid out. Their netlists in netlists/ and their
+layouts are written by ``python -m launchcells`` from the sizes in launchcells/opamp.py and
+launchcells/bias.py, and every element is a kit device. ``signoff run signoff/channel.toml`` holds
+both layouts to DRC, to LVS against the netlists, and to extraction with wire resistance and
+capacitance.
 
-The figures below come from three characterisation benches of signoff/channel.toml, run on the
-schematics at the five channel corners:
-
-.. code-block:: sh
-
-   signoff sim signoff/channel.toml opamp_step --schematic --samples 0
-   signoff sim signoff/channel.toml opamp_op --schematic --samples 0
-   signoff sim signoff/channel.toml bias_startup --schematic --samples 0
-
-No row of the specification holds these figures. ``signoff run signoff/channel.toml`` does not run
-the three benches, because no row uses them.
+The figures below come from the characterisation benches of signoff/channel.toml (section Benches),
+run on the schematics and on the extracted cells at the five channel corners. No row of the
+specification holds these figures, so ``signoff run signoff/channel.toml`` does not run these
+benches.
 
 Op amp
 ======
@@ -114,8 +109,8 @@ NMOS floating gate and gn to VSS. The output is then undriven.
      - share the branch current
    * - out_p, out_n
      - MOP (lvt) and MON
-     - 8.5, 0.35, 10 and 5, 0.15, 6
-     - 350 µA and 347 µA
+     - 8.5, 0.35, 10 and 3, 0.15, 10
+     - 341 µA and 339 µA
    * - replica_out_p, replica_out_n
      - MR1 (lvt) and MR6
      - 2.5, 0.35, 1 and 0.88, 0.15, 1
@@ -137,9 +132,10 @@ NMOS floating gate and gn to VSS. The output is then undriven.
      - 8 × 8 and 21 × 21
      - 0.13 pF and 0.90 pF at tt, from the kit's camimc and cpmimc
 
-The currents at tt are from the opamp_op bench of the commands above, the operating point of a
-follower connected into 100 Ω. Its branch current (branch_ua) is 43 µA (fs) to 56 µA (sf) over the
-corners.
+The currents at tt are from ``signoff sim signoff/channel.toml opamp_op --schematic --corner tt``,
+the operating point of a follower connected into 100 Ω. Its branch current (branch_ua) is 43 µA (fs)
+to 56 µA (sf) over the corners. MON has ten fingers of 3 µm, in place of six of 5 µm, so that each
+of its five drain straps carries a fifth of the held output current (section Layout).
 
 Bias
 ====
@@ -201,54 +197,240 @@ to VSS. Every output then sinks only leakage.
      - MO_IGMA, MO_IGMB
      - 5 units of output in parallel
 
+Layout
+======
+
+Op amp
+------
+
+The op amp is drawn by launchcells/opamp_layout.py from the rows and channels of
+launchcells/floorplan.py. Its devices stand in ten rows. The rows are paired, and each pair lies in
+one closed ring, a p+ ring on VSS around the n-channel pairs and an n-well ring on AVDD around the
+p-channel pairs. Each row touches the upper or the lower side of its ring, so that every diffusion
+lies within the latch-up reach of the ring's taps. From the bottom up the pairs hold:
+
+* the bias n-channel devices MB2, MB3, MR3, MB6 and the power-down switches, and the tail MT;
+* the mirror M9 and M10, and the NMOS cascodes M11 and M12;
+* the input pair M1 and M2, and the NMOS output row of MR6, MR5, MON, MFN, MABN and the gn switch;
+* the PMOS output row of MR1, MR2, MFP, MABP, MOP and the gp switch, and the PMOS cascodes M7 and M8;
+* the sources M5 and M6, and the bias p-channel devices MB0, MB1, MB5, MR4, MB4 and the switches.
+
+Matched devices stand in rows with a dummy at each end. The input pair is drawn as M1, M2, M2, M1 in
+units of two fingers, common-centroid about the row's middle, and the cascodes M11, M12 and M7, M8
+likewise. The sources, the mirror and the two halves of the tail stand side by side. The replica
+stacks stand beside the output devices that they copy. Each dummy is covered whole in metal1 and tied
+to its row's rail.
+
+Each device's sources and drains are joined by metal2 buses across its fingers, the source bus at the
+top of the fingers and the drain bus at their foot, to keep down the coupling between the two nets. A
+device of one finger has a via at the middle of each stripe instead. One metal2 riser from each bus
+and one from the gate run down to a channel of metal3 tracks below the row, sources on the left and
+drain and gate on the right. Nets that reach more than one channel are joined by metal4 jumpers. fb,
+sb and OUT run on the left, beside the capacitors. AVDD and VSS share one column on the right, and
+every other net is packed in columns as near the rows as the rows that it passes allow.
+
+The split capacitors stand at the left of the rows, level with the input pair and the NMOS output
+row, in a p+ ring of their own, which is tied in metal1 to the ring of those rows. Their bottom plates
+reach OUT through metal3 and their top plates reach fb and sb through metal5, so that the links cross
+no track.
+
+The layout is 99.1 µm by 170.2 µm, and signoff gives its area as 16872 µm². OUT, IBIAS, PD, AVDD and
+VSS are labelled on metal4 at the top ends of their jumpers, and INP and INM on metal3 at the right
+ends of their tracks. The inner nets fb, sb, gp, gn, vbn and tail are labelled, so that a bench can
+probe them on the extracted netlist. ``make rings`` finds six closed rings with every transistor and
+both capacitors inside them.
+
+MON and MOP carry the held output current of 2.5 mA. Each has ten fingers, so that a drain strap
+carries a fifth of the device's current, an inner source strap a fifth and an outer one a tenth.
+Their buses are 1 µm of metal2 with two via1 cuts on each strap, and their risers are 1.4 µm wide,
+with three by three via2 cuts onto 1.6 µm tracks of metal3. The metal width check of ``make density``
+(Primitives, section Metal width check) holds every wire of OUT, AVDD and VSS to the current that it
+carries, with the currents of the op amp as a follower that sources and then sinks 2.5 mA. It judges
+252 wires and finds none over its limit. The least margin is 5.3 %, in MOP's 1 µm AVDD bus with
+2.65 mA. A drain strap of MON carries 0.505 mA in 0.23 µm of metal1, 2.20 mA/µm against the 2.8 mA/µm
+limit. The mcon cuts inside the generated stripes are not recorded, because the device cache does not
+keep them.
+
+Bias
+----
+
+The bias is drawn by launchcells/bias_layout.py. It is 66.1 µm by 46.7 µm inside one p+ substrate
+ring on VSS, and signoff gives its area as 3091 µm². At the bottom the n-channel devices sit in a p+
+ring of their own. The reference row (a dummy, MO_IOPA, MN2, MN2, MN1, MN2, MN2, MO_IOPB, a dummy)
+lies under the output row (a dummy, the ten units of MO_IGMA and MO_IGMB in the order ABBAABBAAB, a
+dummy), with one nbias gate bus between them. The start-up devices MSU2 and MSU3 and the switches
+MNDI, MPD2 and MPD3 sit above the two rows in the same ring. Above that ring, an n-well ring on AVDD
+holds MP1 and MP2 between dummies, the start-up pull-up MSU1 and the switches MPDI and MPD1. RS stands
+upright at the left between two dummy segments. Its lower end is level with the reference row's rs
+bus, and its upper end and both dummies are tied to the outer ring. Three metal3 channels carry the
+inner nets, and four metal4 jumpers at the right join nbias, pbias, kick and pdb across them.
+
+.. list-table:: Ports and labelled nets of the bias layout
+   :header-rows: 1
+
+   * - Port or label
+     - Layer
+     - Place
+   * - IOPA, IGMA
+     - metal2
+     - left ends of their buses, between RS and the n-channel ring
+   * - IOPB, IGMB
+     - metal2
+     - right ends of their buses, at the right edge
+   * - PD
+     - metal3
+     - left end of its track in the channel between the rings
+   * - AVDD
+     - metal3
+     - left end of its track in the top channel
+   * - VSS
+     - metal3
+     - left end of its track in the channel inside the n-channel ring
+   * - nbias, pbias (labels)
+     - metal3
+     - their tracks in the channel between the rings
+
+``make rings`` finds three closed rings with every transistor and the three resistor bodies inside
+them. No net of the bias carries 1 mA, so the metal width check judges none of its wires.
+
 Benches
 =======
 
+The op amp and the bias are characterised by five benches. Three of them read only ports, nets and
+the bench's own elements, so they run on the extracted cells as well as on the schematics. The other
+two alter a device inside a cell. Extraction renumbers the devices and any ngspice error voids a run,
+so those two run on the schematics only.
+
+.. list-table:: Benches of the op amp and the bias
+   :header-rows: 1
+
+   * - Bench
+     - Figures
+     - Netlists
+   * - opamp_step
+     - settling_ns, settling_rise_ns, settling_fall_ns, phase_margin_deg, pm_dm, pm_cm, ugf_mhz,
+       ugf_cm_mhz, dc_gain_db, rf_kohm, cf_ff, rf_cf_ns
+     - extracted or schematic
+   * - opamp_noise
+     - iq_ma, noise_nv_1mhz
+     - extracted or schematic
+   * - opamp_split
+     - settling_ns_without_c1, settling_ns_without_c2, and settling_ns for reference
+     - schematic only
+   * - bias_startup
+     - recover_us, recover_ramp_us, recover_pd_us, pd_current_ua, iref_ua, bias_ua
+     - extracted or schematic
+   * - bias_startup_removed
+     - recover_us_without_startup
+     - schematic only
+
 The step bench (benches/opamp_step.sp) holds two op amps in the channel's transresistance
 configuration. INP of each is at VOCM (0.9 V), and an ideal current source stands in for each
-transconductor. The two currents step in antiphase between −55 µA and +55 µA (1.1 mS times a
-100 mV step) with 0.5 ns edges. R_F is a res_high_po_1p41 segment 14.5 µm long, about 3.6 kΩ at the
-gain-4 tap, and C_F is a 12.5 µm square cap_mim_m3_1 across it. Each output drives ten
-res_high_po_5p73 segments in parallel (the back-termination as lc_res_array draws it), and the two
-far ends are joined by 100 Ω with 6 pF to ground on each. The transconductor's own output
-capacitance is not in this bench.
+transconductor. The two currents step in antiphase between −55 µA and +55 µA (1.1 mS times a 100 mV
+step) with 0.5 ns edges. R_F is a res_high_po_1p41 segment 14.5 µm long, about 3.6 kΩ at the gain-4
+tap, and C_F is a 12.5 µm square cap_mim_m3_1 across it. Each output drives ten res_high_po_5p73
+segments in parallel (the back-termination as lc_res_array draws it), and the two far ends are
+joined by 100 Ω with 6 pF to ground on each. The transconductor's own output capacitance is not in
+this bench. C_F is the bench's own capacitor, so reading its value is legal on an extracted netlist.
 
-The bench prints these figures:
+The input edges have their 50 % points at 5 ns and 45 ns, and the transient ends at 85 ns. Each edge
+is judged in a window of about 40 ns, against the far-end differential output at the end of that
+window (44.7 ns and 84.9 ns). The maximum time step is 0.2 ns. The pulse corners are breakpoints,
+and the truncation-error control with reltol at 1e-5 takes steps near 0.1 ns while the output
+settles, so the maximum step binds only where the output rests.
+
+The step bench prints these figures:
 
 * settling_ns, the larger of settling_rise_ns and settling_fall_ns, each the time from the input's
   50 % point until the far-end differential output stays within 0.1 % of its step of its final
-  value. Because the two halves are mirror images, the two edges give the same figure.
-* settling_ns_without_c1 and settling_ns_without_c2, the same with Xcc1 or Xcc2 of both op amps made
-  negligible (1e-18 F). An edge that has not settled by the end of its window counts as 98 ns.
+  value. Because the two halves are mirror images, the two edges give nearly the same figure. An
+  edge that is still outside the band 1 ns before the end of its window counts as 40 ns.
 * phase_margin_deg, the smaller of pm_dm and pm_cm, the margins of the loop broken at both inverting
   inputs in antiphase (differential mode) and in phase (common mode). ugf_mhz and ugf_cm_mhz are the
   unity-gain frequencies of those loops. Each loop gain is found by double injection, a series
   voltage probe and a shunt current probe at the break, which gives the exact return ratio with the
-  gate and the feedback network loading each other.
+  gate and the feedback network loading each other. The probes are sources of the bench.
 * dc_gain_db, the differential loop gain at 10 kHz, which is the op amp's gain into its channel load
   because the feedback factor is one at low frequency.
-* iq_ma and noise_nv_1mhz, from a third op amp connected as a follower into the same load, its
-  supply current with 10 µA into IBIAS and its input-referred noise density at 1 MHz.
-* rf_kohm, cf_ff and rf_cf_ns, R_F from the operating point and C_F from the device.
+* rf_kohm, cf_ff and rf_cf_ns, R_F from the operating point and C_F from the bench's capacitor.
 
-The start-up bench (benches/bias_startup.sp) feeds lc_opamp from lc_bias. AVDD rises from zero in
-1 µs with PD low, PD is high from 6 µs to 11 µs, and the run ends at 20 µs. VOCM follows AVDD at
-half its value, and the transconductor's current (55 µA at VOFF + 50 mV) follows AVDD in
-proportion. The op amp drives R_F and C_F as above into 50 Ω, 50 Ω to VOCM and 6 pF. The bench
-prints recover_us, the larger of recover_ramp_us (from the end of the ramp) and recover_pd_us (from
-the fall of PD), each the time until the op amp's bias current and its output stay within 1 % of
-their values at the end of that phase. pd_current_ua is the mean AVDD current of the bias and the op
-amp from 9 µs to 10.9 µs. recover_us_without_startup repeats the run with MSU3 multiplied by 1e-9
-and judges it against the intact run's final values; 99 means that it never came within 1 %.
-iref_ua and bias_ua are the reference current and the bias cell's own AVDD current before PD.
+The step bench selects ngspice's KLU solver. On the extracted pair of op amps it takes a few seconds
+where the default sparse solver spent minutes in the operating point alone. ngspice's noise analysis
+does not run with KLU, so the follower that the step bench held before is a bench of its own. The
+noise bench (benches/opamp_noise.sp) connects one op amp as a follower into the same load and prints
+iq_ma, its supply current with 10 µA into IBIAS, and noise_nv_1mhz, its input-referred noise density
+at 1 MHz, with the default solver.
 
-Both benches set reltol to 1e-5. At the default of 1e-3 the 10 µA reference current wandered by
+The split bench (benches/opamp_split.sp) has the same two op amps, feedback networks and loads,
+without the follower and the loop probes. It runs the step three times, intact and with Xcc1 or Xcc2
+of both op amps made negligible (1e-18 F), and prints settling_ns, settling_ns_without_c1 and
+settling_ns_without_c2 with the definition above. Its input edges keep their 50 % points at 20 ns
+and 120 ns, its windows end at 118 ns and 218 ns, and its maximum step is 50 ps. An edge that is
+still outside the band 1 ns before the end of its window counts as 98 ns. Without Xcc2 the op amp
+still rings at the end of a 98 ns window at every corner. A 40 ns window could show only that it
+takes longer than 40 ns, so the split bench keeps the former windows and step, and its figures stay
+comparable with the earlier runs. It never runs on an extracted netlist.
+
+The start-up bench (benches/bias_startup.sp) selects KLU as well. It feeds lc_opamp from lc_bias. AVDD rises from zero in
+1 µs with PD low, PD is high from 3 µs to 8 µs, and the run ends at 10 µs. VOCM follows AVDD at half
+its value, and the transconductor's current (55 µA at VOFF + 50 mV) follows AVDD in proportion. The
+op amp drives R_F and C_F as above into 50 Ω, 50 Ω to VOCM and 6 pF. The bench prints recover_us,
+the larger of recover_ramp_us (from the end of the ramp) and recover_pd_us (from the fall of PD),
+each the time until the op amp's bias current and its output stay within 1 % of their values at the
+end of that window (2.9 µs and 9.9 µs). A signal that is still outside its band 50 ns before the end
+of its window counts as 99 µs. pd_current_ua is the mean AVDD current of the bias and the op amp
+from 6 µs to 7.9 µs, which begins 3 µs after PD rises, as in the former bench. iref_ua and bias_ua
+are the reference current and the bias cell's own AVDD current before PD. The bias current is read
+through the bench's source Vib and the bias cell's supply current through Vbias. The maximum time
+step is 10 ns. The supply and PD corners are breakpoints, and the fast part of each recovery is
+taken in steps near 0.2 ns, so the maximum step sets the resolution of the slow tail only.
+
+The bench without the start-up circuit (benches/bias_startup_removed.sp) keeps the former sequence,
+with PD high from 6 µs to 11 µs, a run of 20 µs and a maximum step of 5 ns. It runs the intact
+circuit for the final values, then multiplies MSU3 by 1e-9 and judges the second run against them,
+because a loop resting at zero current would pass its own 1 % band. recover_us_without_startup is
+the larger of the two recoveries, and 99 means that the op amp never came within 1 %. The windows of
+4.9 µs after the ramp and 8.9 µs after PD give a loop that starts late through leakage the time to
+show a finite recovery.
+
+All five benches set reltol to 1e-5. At the default of 1e-3 the 10 µA reference current wandered by
 about 3 % from one solution to the next, which is wider than the 1 % band.
+
+The figures of the op amp and the bias are made by these commands, with each of the corners tt,
+ss_hot, ff_cold, sf and fs given to ``--corner``:
+
+.. code-block:: sh
+
+   signoff sim signoff/channel.toml opamp_step --schematic --corner tt
+   signoff sim signoff/channel.toml opamp_noise --schematic --corner tt
+   signoff sim signoff/channel.toml opamp_split --schematic --corner tt
+   signoff sim signoff/channel.toml bias_startup --schematic --corner tt
+   signoff sim signoff/channel.toml bias_startup_removed --schematic --corner tt
+
+Without ``--schematic`` the commands for opamp_step, opamp_noise and bias_startup run the benches on
+the extracted cells, with parasitics = "rc".
+
+The former opamp_step and bias_startup benches ran the step with windows of 98 ns and a 50 ps
+maximum step, and the start-up over 20 µs with a 5 ns maximum step. Against them, run by the same
+commands on the same schematics, the shorter windows and coarser steps moved settling_ns by at most
+0.020 ns (ss_hot) and recover_us by at most 0.41 % (ss_hot) at the five corners. No figure other than
+the settling and recovery times moved by more than 0.01 %. On the schematic one run of the step
+bench, still with the follower, took 5.3 s to 6.8 s of wall time against 35 s to 44 s for the former
+bench, and one run of the start-up bench 2.4 s to 3.8 s against 6.2 s to 8.1 s. The split bench took
+20 s to 27 s, most of it in the ringing run without Xcc2, and the bench without the start-up circuit
+6.2 s to 8.7 s.
+
+The start-up bench keeps the default solver. With KLU and reltol at 1e-5 its run on the extracted
+cells finished in about 55 s at some corners and had not finished after 20 minutes at others, while
+the default solver finished every corner in about two minutes.
 
 Results
 =======
 
-.. list-table:: Op amp and bias on the schematic, from the opamp_step and bias_startup commands above at each corner
+The schematic figures below are from the commands of section Benches with ``--schematic``, and the
+extracted ones from the same commands without it, on the layouts described in section Layout.
+
+.. list-table:: Op amp and bias on the schematic, at each corner
    :header-rows: 1
 
    * - Figure
@@ -258,53 +440,53 @@ Results
      - sf
      - fs
    * - settling_ns, both edges
-     - 8.57
-     - 9.78
-     - 7.03
-     - 7.53
-     - 9.77
+     - 8.58
+     - 9.82
+     - 6.90
+     - 7.55
+     - 9.79
    * - settling_ns_without_c1
-     - 7.30
-     - 9.98
-     - 6.22
+     - 7.32
+     - 9.97
+     - 6.16
      - 7.94
-     - 8.85
+     - 8.86
    * - settling_ns_without_c2
-     - 98.00
-     - 98.00
-     - 98.00
-     - 98.00
-     - 98.00
+     - 98
+     - 98
+     - 98
+     - 98
+     - 98
    * - pm_dm, degrees
      - 71.3
-     - 73.3
-     - 64.6
+     - 73.4
+     - 65.3
      - 71.1
      - 72.7
    * - pm_cm, degrees
      - 66.0
-     - 70.7
-     - 54.2
-     - 64.1
-     - 72.0
+     - 70.4
+     - 55.5
+     - 64.0
+     - 72.1
    * - ugf_mhz (differential)
      - 176
-     - 149
-     - 240
+     - 150
+     - 234
      - 186
      - 153
    * - dc_gain_db
      - 41.3
      - 45.1
-     - 39.7
+     - 39.4
      - 41.1
      - 40.9
    * - iq_ma, one op amp
-     - 0.741
-     - 0.717
-     - 0.842
-     - 0.668
-     - 0.784
+     - 0.733
+     - 0.728
+     - 0.713
+     - 0.664
+     - 0.775
    * - noise_nv_1mhz, nV/√Hz
      - 29.0
      - 28.3
@@ -320,8 +502,8 @@ Results
    * - recover_us
      - 0.115
      - 0.123
-     - 0.104
-     - 0.111
+     - 0.103
+     - 0.110
      - 0.118
    * - recover_us_without_startup
      - 99
@@ -333,7 +515,7 @@ Results
      - 0.073
      - 0.177
      - 0.010
-     - 0.001
+     - 0.002
      - 3.204
    * - iref_ua
      - 9.93
@@ -348,19 +530,97 @@ Results
      - 20.4
      - 20.7
 
+.. list-table:: Op amp and bias extracted with wire resistance and capacitance, at each corner
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf
+     - fs
+   * - settling_ns, both edges
+     - 15.51
+     - 18.68
+     - 10.21
+     - 14.88
+     - 16.77
+   * - pm_dm, degrees
+     - 73.8
+     - 75.3
+     - 69.4
+     - 71.9
+     - 78.4
+   * - pm_cm, degrees
+     - 62.4
+     - 66.5
+     - 51.8
+     - 62.2
+     - 65.2
+   * - ugf_mhz (differential)
+     - 127
+     - 108
+     - 168
+     - 129
+     - 114
+   * - dc_gain_db
+     - 41.4
+     - 45.2
+     - 39.4
+     - 41.4
+     - 41.6
+   * - iq_ma, one op amp
+     - 0.724
+     - 0.697
+     - 0.735
+     - 0.695
+     - 0.731
+   * - noise_nv_1mhz, nV/√Hz
+     - 29.2
+     - 28.7
+     - 28.2
+     - 29.3
+     - 29.5
+   * - recover_us
+     - 0.223
+     - 0.250
+     - 0.195
+     - 0.222
+     - 0.222
+   * - pd_current_ua
+     - 0.073
+     - 0.167
+     - 0.011
+     - 0.002
+     - 3.470
+   * - iref_ua
+     - 9.97
+     - 9.61
+     - 10.05
+     - 9.91
+     - 10.04
+   * - bias_ua
+     - 20.6
+     - 19.7
+     - 21.1
+     - 20.5
+     - 20.8
+
 The targets of the plan for this step are met with these exceptions:
 
 * The bias's own current stays under 0.2 mA at every corner. The op amp's quiescent current stays
-  under 0.8 mA at four corners but is 0.842 mA at ff_cold, because of the larger first stage.
-* The start-up circuit recovers in well under 5 µs, and without it the loop stays at zero current at
-  every corner, so the bench catches a missing start-up circuit.
+  under 0.8 mA at every corner.
+* The start-up circuit recovers in well under the 5 µs budget, extracted as on the schematic, and
+  without it the loop stays at zero current at every corner, so the bench catches a missing start-up
+  circuit.
 * pd_current_ua is largest at fs, where the wide pfet_01v8_lvt output device leaks with its gate at
   AVDD. The channel has two op amps, so their share of the channel's 10 µA limit at fs is about
   two thirds.
 * Removing Xcc2 takes settling past 20 ns at every corner, but removing Xcc1 does not (see below).
-* The common-mode phase margin at ff_cold (pm_cm) has fallen from 68.0° with the earlier first
-  stage, because the pair's transconductance grew with its current. This shortfall is open and is
-  to be settled with the op amp's layout.
+* The common-mode phase margin at ff_cold is 55.5° on the schematic, under the 60° budget.
+* Extracted, the op amp settles in 10.2 to 18.7 ns and misses the 14 ns budget at tt, ss_hot, sf and
+  fs, and its common-mode phase margin is 51.8° at ff_cold. Section Extracted budget gives the
+  attempts.
 
 A larger Xcc2, a smaller pair or a smaller tail raises the margin, but each costs the channel's
 settling or its gain accuracy. The table below gives scratch runs of the step bench and of the
@@ -378,8 +638,8 @@ settling row is binding.
      - Op-amp step settling
      - Channel settling at gain setting 4
    * - Xcc2 21 µm square, kept
-     - 54.2 (ff_cold, common mode)
-     - 7.0 to 9.8
+     - 55.5 (ff_cold, common mode)
+     - 6.9 to 9.8
      - 10.1 to 13.5 (fs worst), from ``signoff run signoff/channel.toml``
    * - Xcc2 24 µm square, scratch
      - 63.9 (ff_cold, common mode)
@@ -403,6 +663,119 @@ three gain settings, but its branch current of 61 to 74 µA lowered the output d
 current and the loop gain, and the hand analysis of the channel's gain then missed the simulated gain
 by 7.6 % at fs against the 5 % it must hold. With the sources cut to 11 fingers to restore the
 branch current the analysis held (4.0 %), but settling at fs and gain setting 5 reached 19.4 ns.
+
+Extracted budget
+================
+
+The plan's budget for the extracted pair of op amps is settling within 14 ns and a phase margin of at
+least 60° at every corner, and a recovery within 5 µs. The recovery holds with a wide margin. Settling
+and the phase margin do not hold, and both stay open with the figures below. The layout was
+drawn four times. Each drawing passed DRC and LVS and was run with ``signoff sim
+signoff/channel.toml opamp_step``, extracted with wire resistance and capacitance. The first two
+drawings were run at tt only, and the first with the former step bench, whose windows were longer.
+
+.. list-table:: Extracted settling and common-mode phase margin at tt, by drawing
+   :header-rows: 1
+
+   * - Drawing
+     - Settling (ns)
+     - pm_cm (degrees)
+   * - Each row in a ring of its own inside an outer substrate ring, all jumpers and the capacitors
+       right of the rows, the floating devices among the bias devices
+     - 14.45
+     - 54.6
+   * - Rows paired in rings, the floating devices and the output gates' switches beside the output
+       devices, jumpers packed right of the rows, the capacitors at the left
+     - 15.16
+     - 57.1
+   * - As above, with jumpers of the least width, the source and drain buses at opposite ends of the
+       fingers, and the inputs labelled on their tracks (10.0 to 17.8 ns and 48.3° to 61.1° over the
+       corners)
+     - 14.85
+     - 57.8
+   * - As above, with each jumper placed over the rows at the middle of its risers, kept
+     - 15.51
+     - 62.4
+
+The kept drawing has the larger phase margin at four corners and the smaller area, at the cost of
+about 0.5 ns of settling. Wire resistance adds about 1 ns to the settling at tt: the same drawing
+extracted with capacitance alone settles in 14.5 ns.
+
+Scratch runs on the netlist extracted with capacitance alone, at tt, show where the time goes. They
+edit a copy of the extracted netlist, which is not kept. With every wiring capacitance removed the op
+amp settles in 8.8 ns, as on the schematic. Removing the wiring capacitance of one net at a time, on
+the second drawing, gave 10.9 ns for ca, 11.4 ns for gn, 11.5 ns for fa, 11.7 ns for gp and 11.7 ns
+for INM, against 14.0 ns with all of it. On the kept drawing the same runs gave 9.9 ns for the
+NMOS cascode gate vbnc, 11.1 ns for fa and 11.2 ns for ca, against 14.5 ns. The nodes of the folded
+cascode and its bias thus carry the loss, and the bias gates through the signal nets that the wiring
+couples to them. An ideal 0.5 pF capacitor from vbpc to AVDD gave 11.5 ns and 60.6° in the same scratch runs.
+On the schematic a pfet_01v8 capacitor of 10 µm by 6 µm in that place slowed settling from 8.6 ns to
+9.9 ns and lowered pm_cm from 66.0° to 57.3°, so it was not kept. The common-mode margin at ff_cold is under 60° on the schematic already
+(55.5°). Meeting the budget after extraction needs a first stage with more margin for these
+capacitances, which is a change of the op amp's design and not of its layout.
+
+Run budget
+==========
+
+Each bench below was timed alone on one core at tt, as the wall time of ``taskset -c 7 signoff sim
+signoff/channel.toml BENCH --corner tt``, with and without ``--schematic``. The time includes the
+extraction of the cells. The extracted op amp holds 10646 resistors and 704 capacitors of wiring, and
+the extracted bias 2489 resistors.
+
+.. list-table:: One run on one core at tt
+   :header-rows: 1
+
+   * - Bench
+     - Schematic (s)
+     - Extracted (s)
+     - Ratio
+   * - opamp_step (two op amps, KLU)
+     - 2.5
+     - 71.7
+     - 29
+   * - bias_startup (the bias and one op amp, default solver)
+     - 4.2
+     - 128.1
+     - 31
+   * - opamp_noise (one op amp, default solver)
+     - 1.5
+     - 12.2
+     - 8
+
+The channel's sign-off is projected from these ratios and from the times of the channel's own
+benches on its schematic in ``signoff run signoff/channel.toml``, one run at one corner each: ac 18 s,
+dc 25 s, noise 8 s, settle 28 s, startup 18 s and stress 2 s. The extracted channel holds two op amps,
+two transconductors, the bias, the gain network and the input protection, so its extracted netlist is
+taken to grow over its schematic as the op amp's does. The noise bench is scaled by the noise ratio,
+every other bench by 30. This is a projection and not a measurement, because the transconductor,
+the input protection and the gain network are not drawn yet.
+
+.. list-table:: Projected sign-off of the extracted channel
+   :header-rows: 1
+
+   * - Part
+     - Runs
+     - CPU time (s)
+   * - ac, dc, noise, settle, startup and stress at five corners
+     - 30
+     - 13970
+   * - ac over 30 mismatch samples at tt
+     - 30
+     - 16200
+   * - faults: compensation_cap_dropped (settle at five corners) and degeneration_halved (ac at five
+       corners), with their extractions
+     - 10
+     - 7000
+   * - total, on two cores
+     - 70
+     - 37170, about 18600 s (5.2 hours) of wall time
+
+The channel's sign-off would take about nine times the 35 minutes that the plan gives it on two
+cores. Most of the time goes into extracted transients and operating points. The rings' contacts
+give most of the resistors: with the op amp's rings left out, its extraction gives 4343 resistors in
+place of 19126, in a scratch extraction of the second drawing. Extraction with capacitance alone ran
+the step bench in 15 s in place of 107 s, in scratch runs of the second drawing. The channel's step
+must shorten its benches, share their runs and extract fewer nodes, without easing any row.
 
 Split compensation and the dropped-capacitor fault
 ==================================================
@@ -465,13 +838,32 @@ tests/test_opamp.py runs the step bench at tt with an ideal one-pole op amp (gai
 (rcon + L·rsheet of res_high_po_1p41 and camimc·W·L + cpmimc·2(W + L) of the MiM). With the ideal
 op amp the closed loop is first-order in R_F·C_F, and both edges settle within 10 % of the
 first-order time for a 0.5 ns ramp. In one run of run_ideal_step from tests/test_opamp.py outside
-pytest the formula gave 8.01 ns and the bench 8.22 ns. With one edge given a
-3 ns ramp, in either order, settling_ns follows the slower edge. The same tests check that each
-schematic holds only kit devices and that the two compensation capacitors are separate named
-instances on the nodes given above.
+pytest the formula gave 8.01 ns and the bench 8.21 ns. With one edge given a 3 ns ramp, in either
+order, settling_ns follows the slower edge. The slow ramp starts where the 0.5 ns one does, so that
+the rising edge's window ends before the falling ramp begins, and the expected time is counted from
+the bench's 50 % point.
 
-The same file runs the start-up bench at tt with behavioural stand-ins for lc_bias and lc_opamp whose
-bias current and output recover with single time constants. recover_pd_us comes within 5 % of the
-slower of the two first-order recoveries, and recover_ramp_us within 10 %, with either signal the
-slower one. The run without the start-up injector gives 99, and a cell instance with missing ports
-makes the test fail.
+With C_F enlarged to a time constant near 4.6 ns both edges settle inside their windows as the
+first-order time says, and with one near 18 ns both count as 40 ns. The final value is the output at
+the end of the window, so a first-order tail counts as the whole window only while it still moves by
+more than the band in the window's last nanosecond, which needs a time constant above about 8 ns.
+Between about 6 ns and 8 ns it reads 36 ns to 39 ns. A loop that settles in 20 ns, the channel's
+limit, is within a millionth of its step at the end of the window, so the effect is negligible
+there. The same tests check that each schematic holds only kit devices and that the two
+compensation capacitors are separate named instances on the nodes given above.
+
+The split bench is run at tt with the same ideal op amp, whose split capacitors hang outside its
+loop. Its intact settling agrees with the step bench's within 0.05 ns, and removing either capacitor
+moves settling by less than 2 %. A second stand-in holds its dominant pole with one split capacitor
+against two poles near 1 GHz, and limits its output with a tanh so that it cannot diverge. Without
+that capacitor the loop oscillates and the bench prints 98 ns, and without the other it settles as
+the intact one does. Both assignments of Xcc1 and Xcc2 are run, so the test fails if either alter
+misses its capacitor.
+
+The same file runs the start-up bench at tt with behavioural stand-ins for lc_bias and lc_opamp
+whose bias current and output recover with single time constants. recover_pd_us comes within 5 % of
+the slower of the two first-order recoveries, and recover_ramp_us within 10 %, with either signal
+the slower one. The bench without the start-up circuit gives 99 with a stand-in that needs its
+injector. With a stand-in that starts without it, the bench gives the intact recovery after PD
+falls, within 5 % of 0.2 µs · ln 100. In each of the four benches a cell instance with missing ports
+or an unknown cell makes the test fail.

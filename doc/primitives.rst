@@ -207,6 +207,122 @@ values that Magic's sky130 resistor generator uses, give 489 Ω for one segment 
 array on its schematic at tt and holds each segment to 100 µA per µm of width. Each segment carries
 500 µA, which is 87.26 µA/µm.
 
+Metal width check
+=================
+
+The same ``make density`` holds the metal of lc_sensor_sink, lc_opamp and lc_bias to the kit's DC
+current density. Every net whose devices carry more than 1 mA in all is judged, and each of its
+recorded wires must carry no more than its width times the figure of its layer, each contact or via
+array no more than its cuts times the figure of its cut. The figures are the DCCURRENTDENSITY AVERAGE
+values, Iavg_max at Tj = 90 °C, of the kit's technology LEF
+sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef under PDK_ROOT. The __min and
+__max files of the same folder give the same figures.
+
+.. list-table:: Current limits of the metal width check
+   :header-rows: 1
+
+   * - Layer
+     - LEF layer
+     - Limit
+   * - m1, m2
+     - met1, met2
+     - 2.8 mA/µm
+   * - m3, m4
+     - met3, met4
+     - 6.8 mA/µm
+   * - m5
+     - met5
+     - 10.17 mA/µm
+   * - mcon
+     - mcon
+     - 0.36 mA a cut
+   * - via1
+     - via
+     - 0.29 mA a cut
+   * - via2, via3
+     - via2, via3
+     - 0.48 mA a cut
+   * - via4
+     - via4
+     - 2.49 mA a cut
+
+A layout generator records what it draws with ``Cell.carry``, which paints nothing. Each record names
+the net, the layer, the width across the current in nm or the number of cuts, the schematic's
+devices whose currents add up in the wire, and the share of that sum that the wire carries. A trunk
+carries the whole sum. A finger strap, the metal1 stripe of a generated device, carries the fingers
+that it serves over all fingers of its device, counting the device's m units. An inner stripe serves
+the two fingers beside it and an end stripe one, so an inner drain strap of a ten-finger device
+carries a fifth of the device's current. A via array carries the share of the wire that it joins,
+and its cuts are counted by the rule with which Magic fills a contact area in GDS
+(``magic.cuts``). ``python -m launchcells wires CELL FILE`` writes the records, and
+``python -m launchcells.metal WIRES CURRENTS`` judges them.
+
+The currents come from a testbench for each cell under benches/density, run by ngspice on the
+schematic netlist at tt with the kit's tt library, because extraction renumbers the devices. Each
+writes the drain current of every transistor, and lc_bias also the current of its resistor, once for
+each operating point. The largest absolute value of each device is taken. The outputs lie in
+build/density/CELL.
+
+.. list-table:: Operating points of the metal width check
+   :header-rows: 1
+
+   * - Cell
+     - Testbench
+     - Operating points
+   * - lc_sensor_sink
+     - sensor_sink.sp
+     - ISET resistor found for 3 mA as in the sink testbench, ISNK at 0.25, 0.6, 1.8 and 3.3 V
+   * - lc_opamp
+     - opamp.sp
+     - follower with 10 µA out of IBIAS, output at 1.15 V sourcing 2.5 mA into a current load, and
+       at 0.65 V sinking 2.5 mA
+   * - lc_bias
+     - bias.sp
+     - every output sinking from AVDD, PD low
+
+A net's current is the sum of the currents of the devices named on its wires, each device counted
+once. Nets of 1 mA or less are listed as not judged, and a cell with no net above 1 mA is reported
+as such. The check fails when a wire is over its limit, and also when a file is missing or a line
+does not read, a layer is unknown, a share lies outside (0, 1], a device named by a wire has no
+current, or a current names a device of no wire. Every device of a testbench must therefore be named
+by some wire of its cell.
+
+The sink records its mirror row's ISNK and VSS buses on metal2, the via2 arrays and metal3 over
+them, each output and input unit's finger straps and via1 columns, and the trunks of VDDIO, DVDD and
+sw, so that every device of its schematic is named. Its VSS trunk also carries the level shifter and
+the disable switch, which reach it through the ring and the right dummy. ``make density`` gives:
+
+.. list-table:: Metal width check of lc_sensor_sink (``make density``)
+   :header-rows: 1
+
+   * - Net
+     - Current
+     - Judged
+   * - ISNK
+     - 3.1145 mA
+     - yes
+   * - VSS
+     - 3.4176 mA
+     - yes
+   * - VDDIO
+     - 0.60308 mA
+     - no
+   * - sw
+     - 0.60308 mA
+     - no
+   * - DVDD
+     - 3.2 fA
+     - no
+
+None of the 854 wires of ISNK and VSS is over its limit. The least margin is 87.64 %, in the 9 µm
+metal2 bus of ISNK, which carries 3.1145 mA against 25.2 mA. An inner finger strap of the mirror
+carries 2/32 of its device's 0.311 mA at ISNK = 3.3 V, 19.5 µA. Note that the 1 mA rule leaves
+VDDIO unjudged, although the switch's 0.603 mA reaches the top channel through a single via2 cut,
+which the kit rates at 0.48 mA.
+
+A layout that records no wires makes ``python -m launchcells wires`` fail for its cell, and
+``make density`` then fails too, after every other check has run.
+
 MiM array
 =========
 
@@ -482,9 +598,10 @@ Checks
      - ``make rings``
      - every ring is one closed loop of tap, contacts, local interconnect and metal1, and every
        transistor gate, resistor body and MiM capacitor lies inside a ring
-   * - resistor width check
+   * - resistor and metal width check
      - ``make density``
-     - at most 100 µA per µm of width in each res_high_po segment
+     - at most 100 µA per µm of width in each res_high_po segment, and the kit's DC current density in
+       every wire and contact array of a net above 1 mA in lc_sensor_sink, lc_opamp and lc_bias
    * - rings without devices
      - ``make deviceless``
      - the four ring cells extract to their one port net and no device

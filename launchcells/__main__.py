@@ -1,5 +1,6 @@
 import argparse
 import sys
+from pathlib import Path
 
 from .cells import CELLS, SCHEMATICS, known, netlist as schematic_of
 from .magic import DeviceCache, LayoutError
@@ -16,6 +17,10 @@ def main(argv=None):
     netlist = steps.add_parser("netlist", help="write a cell's SPICE subcircuit")
     netlist.add_argument("cell")
     netlist.add_argument("spice")
+    wires = steps.add_parser("wires", help="write the wires that a cell's layout records for the metal width check")
+    wires.add_argument("cell")
+    wires.add_argument("file")
+    wires.add_argument("--cache", default="build/devices")
     arguments = parser.parse_args(argv)
     try:
         name = known(arguments.cell)
@@ -23,12 +28,29 @@ def main(argv=None):
             if name in SCHEMATICS:
                 raise LayoutError(f"{name} has a schematic only and no layout yet")
             CELLS[name].build(name, DeviceCache(arguments.cache)).write(arguments.script, arguments.gds)
+        elif arguments.step == "wires":
+            write_wires(name, arguments.file, arguments.cache)
         else:
             schematic_of(name).write(arguments.spice, "python -m launchcells netlist")
     except LayoutError as error:
         print(f"launchcells: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def write_wires(name, path, cache):
+    if name in SCHEMATICS:
+        raise LayoutError(f"{name} has a schematic only and no layout yet")
+    layout = CELLS[name].layout
+    generator = getattr(layout, "func", layout)
+    cell = CELLS[name].build(name, DeviceCache(cache))
+    if not cell.wires:
+        raise LayoutError(f"{name}: {generator.__module__}.{generator.__qualname__} records no wires")
+    lines = [f"# {name}: wires recorded by {generator.__module__}.{generator.__qualname__}"]
+    lines += [f"{kind} {net} {layer} {size} {float(share)!r} {' '.join(devices)}"
+              for kind, net, layer, size, devices, share in cell.wires]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from functools import partial
 
-from . import bias, channel, gm, mim_array, mirror, opamp, pair, res_array, rings, shifter, sink
+from . import bias, bias_layout, channel, gm, mim_array, mirror, opamp, opamp_layout, pair, res_array, rings, shifter, sink
 from .magic import LayoutError
 from .mim_array import MimArraySizes
 from .mirror import MirrorSizes
@@ -120,13 +120,15 @@ CELLS = {
     "lc_level_shifter_draw_6": shifter_cell(ShifterSizes(Size(0.89, 0.96, 4), Size(2.98, 1.06, 1),
                                                          Size(16.47, 0.75, 3), Size(1.41, 0.55, 2))),
     "lc_sensor_sink": Primitive(sink.sink_layout, sink.sink_schematic, sink.SinkSizes()),
+
+    # channel stages
+    "lc_opamp": Primitive(opamp_layout.opamp_layout, opamp.opamp_schematic, opamp.OpampSizes()),
+    "lc_bias": Primitive(bias_layout.bias_layout, bias.bias_schematic, bias.BiasSizes()),
 }
 
 
 # cells with a schematic and no layout yet
 SCHEMATICS = {
-    "lc_opamp": partial(opamp.opamp_schematic, opamp.OpampSizes()),
-    "lc_bias": partial(bias.bias_schematic, bias.BiasSizes()),
     "lc_gm": partial(gm.gm_schematic, gm.GmSizes()),
     "lc_channel": partial(channel.channel_schematic, channel.ChannelSizes()),
     "lc_channel_pair": partial(channel.channel_pair_schematic, channel.ChannelSizes()),

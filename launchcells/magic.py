@@ -446,6 +446,9 @@ class Cell:
     ports: list = field(default_factory=list)
     # (kind, inner box) of each tap ring drawn so far
     rings: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+    # (kind, net, layer, size, devices, share) of each wire held by the metal width check
+    wires: list = field(default_factory=list)
 
     def __post_init__(self):
         if self.kit != KIT:
@@ -503,6 +506,14 @@ class Cell:
             raise LayoutError(f"{self.name}: port {name} is not on drawn {layer}")
         self.ports.append((name, layer, box))
 
+    def label(self, name, layer, box):
+        """A label that names an inner net, so that extraction keeps the name and a bench can probe it."""
+        if layer not in PORT_LAYERS:
+            raise LayoutError(f"label {name} must be on metal, not {layer}")
+        if not any(shape == layer and inside.contains(box) for shape, inside in self.shapes):
+            raise LayoutError(f"{self.name}: label {name} is not on drawn {layer}")
+        self.labels.append((name, layer, box))
+
     def extent(self):
         return bounding([one.box for one in self.instances] + [box for _layer, box in self.shapes])
 
@@ -520,6 +531,11 @@ class Cell:
         for index, (name, layer, box) in enumerate(self.ports, 1):
             lines += [f"box {' '.join(um(value) + 'um' for value in box.as_list())}",
                       f"label {name} c {MAGIC_TYPES[layer]}", f"port make {index}"]
+        if self.labels:
+            lines += ["", "# inner nets"]
+        for name, layer, box in self.labels:
+            lines += [f"box {' '.join(um(value) + 'um' for value in box.as_list())}",
+                      f"label {name} c {MAGIC_TYPES[layer]}"]
         lines += ["", "select top cell", f"gds write {gds}"]
         # a Tcl error must stop Magic with a failing status, which it does not do by itself
         body = "\n".join(f"    {line}" if line else "" for line in lines)
@@ -528,3 +544,36 @@ class Cell:
     def write(self, path, gds):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         Path(path).write_text(self.tcl(gds))
+
+    def carry(self, kind, net, layer, size, devices, share=1.0):
+        """Record a wire (size: width across the current in nm) or a contact array (size: its cuts) of net.
+
+        The wire carries share of the sum of the currents of devices, the schematic's instance names.
+        Nothing is painted.
+        """
+        layers = PORT_LAYERS if kind == "wire" else set(VIAS) if kind == "cuts" else None
+        if layers is None:
+            raise LayoutError(f"{self.name}: a carried wire is of kind wire or cuts, not {kind}")
+        if layer not in layers:
+            raise LayoutError(f"{self.name}: {kind} of {net} on {layer}; known: {', '.join(sorted(layers))}")
+        if not isinstance(size, int) or size < 1:
+            raise LayoutError(f"{self.name}: {kind} of {net} on {layer} needs a whole positive size, not {size}")
+        if not 0 < share <= 1:
+            raise LayoutError(f"{self.name}: {kind} of {net} on {layer} carries a share of {share}, not in (0, 1]")
+        devices = tuple(name.lower() for name in ([devices] if isinstance(devices, str) else devices))
+        if not devices or len(set(devices)) != len(devices):
+            raise LayoutError(f"{self.name}: {kind} of {net} on {layer} needs distinct devices, not {devices}")
+        self.wires.append((kind, net, layer, size, devices, share))
+
+
+# Magic's squares-grid rule of each cut layer in the sky130A tech file's GDS output: border, cut and spacing
+# in nm; contact() areas are filled by it
+CUT_ARRAYS = {"mcon": (0, 170, 190), "via1": (55, 150, 170), "via2": (40, 200, 200), "via3": (60, 200, 200),
+              "via4": (190, 800, 800)}
+
+
+def cuts(kind, box):
+    """The number of cuts that Magic writes in a contact area of kind over box."""
+    border, cut, spacing = CUT_ARRAYS[kind]
+    across = lambda length: max(0, (length - 2 * border + spacing) // (cut + spacing))
+    return across(box.width) * across(box.height)

@@ -34,7 +34,8 @@ class OpampSizes:
 
     # class-AB output
     out_p: Size = Size(8.5, 0.35, 10, device="pfet_01v8_lvt")
-    out_n: Size = Size(5, 0.15, 6)
+    # ten fingers, so that each of the five drain straps carries 0.5 mA of the held 2.5 mA
+    out_n: Size = Size(3, 0.15, 10)
 
     # replica diode stacks at the current density of the output and floating devices
     replica_out_p: Size = Size(2.5, 0.35, device="pfet_01v8_lvt")

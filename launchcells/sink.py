@@ -1,10 +1,10 @@
 from dataclasses import dataclass
 
-from .magic import Box, Cell, LayoutError, bounding, generator_params
+from .magic import CONTACT_MARGIN, Box, Cell, LayoutError, bounding, cuts, generator_params
 from .netlist import Subckt
 from .opamp import Size
 from .rings import RING_CLEARANCE, TAP_BAND, WELL_OVERLAP_THICK, draw_ring
-from .route import riser
+from .route import RISER, riser
 from .rows import UNIT_GAP, bus, drop, place_row, stack_buses, stub
 from .shifter import THICK, ShifterSizes, add_shifter, end_of, shifter_block, tie_to_ring
 
@@ -92,6 +92,7 @@ def sink_schematic(sizes=SinkSizes(), name="lc_sensor_sink"):
 def sink_layout(sizes=SinkSizes(), cache=None, name="lc_sensor_sink"):
     check(sizes)
     cell = Cell(name, **({"cache": cache} if cache else {}))
+    schematic = sink_schematic(sizes, name)
     bottom, middle, top = shifter_block(cell, 0, 0, sizes.shifter, top_above=reference_top(cell, sizes))
     x = cell.extent().x2 + BLOCK_GAP
 
@@ -112,6 +113,9 @@ def sink_layout(sizes=SinkSizes(), cache=None, name="lc_sensor_sink"):
         "SW": bus(cell, rows["SW"], BUS, switch.frame.x1, active[-1].frame.x2),
         "VDDIO": bus(cell, rows["VDDIO"], BUS, vddio_x - 250, switch.frame.x2),
     }
+    switched = drained_into(schematic, "sw")
+    cell.carry("wire", "VDDIO", "m2", lines["VDDIO"].height, switched)
+    cell.carry("wire", "sw", "m2", lines["SW"].height, fed_by(schematic, "sw"))
     for source in switch.sources:
         drop(cell, source, lines["VDDIO"])
     for drain in switch.drains:
@@ -167,22 +171,35 @@ def sink_layout(sizes=SinkSizes(), cache=None, name="lc_sensor_sink"):
     }
     nmos_gate = bus(cell, nmos_gate_y, NMOS_GATE_BUS, jog_x - 250, working[-1].frame.x2)
     cell.paint("m2", Box(jog_x - 250, lines["GN"].y1, jog_x + 250, nmos_gate.y2))
+    output = 0
     for unit in working:
+        # each of the m groups holds one unit of every output device, numbered as in the schematic
+        if unit.role == "O":
+            output = output % sizes.outputs + 1
+        device = "xmni" if unit.role == "I" else f"xmno{output}"
         for source in unit.sources:
-            column(cell, unit, source, mirror_lines["VSS"])
+            strap(cell, "VSS", device, sizes.mirror, unit, source, column(cell, unit, source, mirror_lines["VSS"]))
         for drain in unit.drains:
             if unit.role == "I":
                 drop(cell, drain, mirror_lines["IN"])
             else:
-                column(cell, unit, drain, mirror_lines["OUT"])
+                strap(cell, "ISNK", device, sizes.mirror, unit, drain,
+                      column(cell, unit, drain, mirror_lines["OUT"]))
         stub(cell, unit.top, nmos_gate)
     for unit in (row[0], row[-1]):
         cell.contact("via1", Box(unit.frame.cx - 130, mirror_lines["VSS"].y1 + 400, unit.frame.cx + 130,
                                  mirror_lines["VSS"].y2 - 400))
     straps = {net: cell.contact("via2", mirror_lines[net].grown(-STRAP_INSET)) for net in ("OUT", "VSS")}
+    carried = {"OUT": ("ISNK", drained_into(schematic, "ISNK")), "VSS": ("VSS", fed_by(schematic, "VSS"))}
+    for line, (net, devices) in carried.items():
+        cell.carry("wire", net, "m2", mirror_lines[line].height, devices)
+        cell.carry("cuts", net, "via2", cuts("via2", straps[line]), devices)
+        cell.carry("wire", net, "m3", straps[line].height + 2 * CONTACT_MARGIN, devices)
 
     # risers to the shifter's top channel: VDDIO ties the reference's well on its way
     top.pin("VDDIO", vddio_x, lines["VDDIO"].cy, layer="m2")
+    cell.carry("wire", "VDDIO", "m2", RISER, switched)
+    cell.carry("cuts", "VDDIO", "via2", 1, switched)
     cell.via("via1", vddio_x, well_sides[1].cy)
     top.pin("YB", off_gate.cx, off_gate.cy, layer="m2")
     gate_x = disable.top.x1 + 160
@@ -195,6 +212,8 @@ def sink_layout(sizes=SinkSizes(), cache=None, name="lc_sensor_sink"):
     tie_x = bottom.reach["VSS"][0] - 800
     bottom.reach_to("VSS", tie_x)
     tracks = {name: channel.finish() for name, channel in (("bottom", bottom), ("middle", middle), ("top", top))}
+    for net in ("DVDD", "VDDIO"):
+        cell.carry("wire", net, "m3", tracks["top"][net].height, fed_by(schematic, net))
     ring = cell.extent().grown(RING_CLEARANCE)
     sides = draw_ring(cell, ring, "p", thick=True)
     tie_to_ring(cell, bottom, "VSS", tie_x, sides[0])
@@ -232,4 +251,26 @@ def column(cell, unit, stripe, line):
     to the frame's rail.
     """
     x = stripe.cx + (COLUMN_SHIFT if stripe.cx < unit.frame.cx else -COLUMN_SHIFT)
-    cell.contact("via1", Box(x - 130, line.y1 + 100, x + 130, line.y2 - 100))
+    return cell.contact("via1", Box(x - 130, line.y1 + 100, x + 130, line.y2 - 100))
+
+
+def strap(cell, net, device, size, unit, stripe, column_box):
+    """Record a finger stripe of a mirror unit and its via1 column, each carrying the stripe's share of device.
+
+    A stripe inside the unit serves the two fingers beside it and an end stripe one, so the share is the fingers
+    served over all fingers of the device's m units.
+    """
+    served = 1 if stripe in (unit.stripes[0], unit.stripes[-1]) else 2
+    share = served / (size.nf * size.m)
+    cell.carry("wire", net, "m1", stripe.width, device, share)
+    cell.carry("cuts", net, "via1", cuts("via1", column_box), device, share)
+
+
+def fed_by(schematic, net):
+    """The instance names of the transistors whose sources are on net."""
+    return [f"x{one.name.lower()}" for one in schematic.elements if one.nets[2] == net]
+
+
+def drained_into(schematic, net):
+    """The instance names of the transistors whose drains are on net."""
+    return [f"x{one.name.lower()}" for one in schematic.elements if one.nets[0] == net]

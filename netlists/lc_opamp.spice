@@ -31,7 +31,7 @@ Xmfn ca vfn da VSS sky130_fd_pr__nfet_01v8 W=3 L=0.25 nf=3 m=1
 Xmabp gn vfp gp AVDD sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=3 m=1
 Xmabn gp vfn gn VSS sky130_fd_pr__nfet_01v8 W=3 L=0.25 nf=3 m=1
 Xmop OUT gp AVDD AVDD sky130_fd_pr__pfet_01v8_lvt W=85 L=0.35 nf=10 m=1
-Xmon OUT gn VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=0.15 nf=6 m=1
+Xmon OUT gn VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=0.15 nf=10 m=1
 Xcc1 fb OUT sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1
 Xcc2 sb OUT sky130_fd_pr__cap_mim_m3_1 W=21 L=21 MF=1
 Xmpd1 IBIAS pdb AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 m=1

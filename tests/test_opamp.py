@@ -91,13 +91,22 @@ def first_order_settling(tau, ramp):
     return tau * math.log(1000 * tau / ramp * (math.exp(ramp / tau) - 1)) - ramp / 2
 
 
-def run_ideal_step(tmp_path, pulses=None):
-    return run_bench(tmp_path, "opamp_step.sp", IDEAL_OPAMP, pulses, "settling_ns")
+def run_ideal_step(tmp_path, changes=None):
+    return run_bench(tmp_path, "opamp_step.sp", IDEAL_OPAMP, changes, "settling_ns")
+
+
+def run_split(tmp_path, models, changes=None):
+    return run_bench(tmp_path, "opamp_split.sp", models, changes, "settling_ns_without_c2")
 
 
 @pytest.fixture(scope="module")
 def ideal_step(tmp_path_factory):
     return run_ideal_step(tmp_path_factory.mktemp("ideal_step"))
+
+
+@pytest.fixture(scope="module")
+def ideal_split(tmp_path_factory):
+    return run_split(tmp_path_factory.mktemp("ideal_split"), IDEAL_OPAMP)
 
 
 def test_feedback_network_against_model_card(ideal_step):
@@ -117,16 +126,32 @@ def test_settling_against_first_order(ideal_step):
     assert ideal_step["settling_fall_ns"] == pytest.approx(expected, rel=0.1)
     assert ideal_step["settling_ns"] == max(ideal_step["settling_rise_ns"], ideal_step["settling_fall_ns"])
 
-    # the ideal op amp has no split capacitors in its loop, so removing them changes nothing
-    assert ideal_step["settling_ns_without_c1"] == pytest.approx(ideal_step["settling_ns"], rel=0.02)
-    assert ideal_step["settling_ns_without_c2"] == pytest.approx(ideal_step["settling_ns"], rel=0.02)
+
+# C_F made larger. The final value is read at the end of the window, so a first-order tail counts as the
+# whole window only while it still moves by more than the band in the window's last nanosecond, which
+# takes a time constant above about 8 ns. These two give time constants near 4.6 ns and 18 ns.
+@pytest.mark.parametrize("side, past", [(25, False), (50, True)], ids=["inside", "past"])
+def test_unsettled_edge_counts_as_window(tmp_path, side, past):
+    figures = run_ideal_step(tmp_path, {"XCa na oa sky130_fd_pr__cap_mim_m3_1 W=12.5 L=12.5 MF=1":
+                                        f"XCa na oa sky130_fd_pr__cap_mim_m3_1 W={side} L={side} MF=1",
+                                        "XCb nb ob sky130_fd_pr__cap_mim_m3_1 W=12.5 L=12.5 MF=1":
+                                        f"XCb nb ob sky130_fd_pr__cap_mim_m3_1 W={side} L={side} MF=1"})
+    expected = first_order_settling(figures["rf_cf_ns"], 0.5)
+    if past:
+        assert expected > 100
+        assert figures["settling_rise_ns"] == figures["settling_fall_ns"] == figures["settling_ns"] == 40
+    else:
+        assert expected < 38
+        assert figures["settling_ns"] == pytest.approx(expected, rel=0.1)
 
 
-# one edge made slower by a longer ramp, with its 50 % point kept, in both orders
-SLOW_FALL = {"pulse(-55u 55u 19.75n 0.5n 0.5n 99.5n 400n)": "pulse(-55u 55u 19.75n 0.5n 3n 98.25n 400n)",
-             "pulse(55u -55u 19.75n 0.5n 0.5n 99.5n 400n)": "pulse(55u -55u 19.75n 0.5n 3n 98.25n 400n)"}
-SLOW_RISE = {"pulse(-55u 55u 19.75n 0.5n 0.5n 99.5n 400n)": "pulse(-55u 55u 18.5n 3n 0.5n 98.25n 400n)",
-             "pulse(55u -55u 19.75n 0.5n 0.5n 99.5n 400n)": "pulse(55u -55u 18.5n 3n 0.5n 98.25n 400n)"}
+# one edge made slower by a 3 ns ramp, in both orders. The ramp starts where the 0.5 ns one does, so that
+# the rising edge's window ends before the falling ramp starts, and the bench's count from the nominal
+# 50 % point runs 1.25 ns past the ramp's own.
+SLOW_FALL = {"pulse(-55u 55u 4.75n 0.5n 0.5n 39.5n 400n)": "pulse(-55u 55u 4.75n 0.5n 3n 39.5n 400n)",
+             "pulse(55u -55u 4.75n 0.5n 0.5n 39.5n 400n)": "pulse(55u -55u 4.75n 0.5n 3n 39.5n 400n)"}
+SLOW_RISE = {"pulse(-55u 55u 4.75n 0.5n 0.5n 39.5n 400n)": "pulse(-55u 55u 4.75n 3n 0.5n 37n 400n)",
+             "pulse(55u -55u 4.75n 0.5n 0.5n 39.5n 400n)": "pulse(55u -55u 4.75n 3n 0.5n 37n 400n)"}
 
 
 @pytest.mark.parametrize("pulses, slow", [(SLOW_FALL, "fall"), (SLOW_RISE, "rise")], ids=["fall", "rise"])
@@ -134,7 +159,7 @@ def test_settling_takes_the_slower_edge(tmp_path, pulses, slow):
     figures = run_ideal_step(tmp_path, pulses)
     fast = "rise" if slow == "fall" else "fall"
     tau = figures["rf_cf_ns"]
-    assert figures[f"settling_{slow}_ns"] == pytest.approx(first_order_settling(tau, 3), rel=0.1)
+    assert figures[f"settling_{slow}_ns"] == pytest.approx(first_order_settling(tau, 3) + 1.25, rel=0.1)
     assert figures[f"settling_{fast}_ns"] == pytest.approx(first_order_settling(tau, 0.5), rel=0.1)
     assert figures["settling_ns"] == figures[f"settling_{slow}_ns"]
 
@@ -144,18 +169,68 @@ def test_missing_opamp_fails(tmp_path):
         run_ideal_step(tmp_path, {"Xa vocm ia oa iba pd avdd vss lc_opamp": "Xa vocm ia oa iba pd avdd vss nokit_opamp"})
 
 
+# the split bench, with the ideal op amp and with one whose dominant pole is Xcc2
+
+def test_split_intact_agrees_with_step(ideal_step, ideal_split):
+    # the step bench's 40 ns windows and coarser maximum step against the split bench's 98 ns windows
+    assert ideal_split["settling_ns"] == pytest.approx(ideal_step["settling_ns"], abs=0.05)
+
+
+def test_split_without_unused_capacitors(ideal_split):
+    # the ideal op amp has no split capacitors in its loop, so removing them changes nothing
+    assert ideal_split["settling_ns_without_c1"] == pytest.approx(ideal_split["settling_ns"], rel=0.02)
+    assert ideal_split["settling_ns_without_c2"] == pytest.approx(ideal_split["settling_ns"], rel=0.02)
+
+
+# one split capacitor holds the dominant pole at x against two poles near 1 GHz, and the other hangs from
+# OUT; without the first the loop oscillates, and the output's tanh limit keeps the oscillation bounded
+def dominant_pole_opamp(dominant, other):
+    return f"""
+.subckt lc_opamp INP INM OUT IBIAS PD AVDD VSS
+Gin 0 x INP INM 1m
+Rx x 0 10meg
+Cx x 0 50f
+{dominant} x 0 sky130_fd_pr__cap_mim_m3_1 W=21 L=21 MF=1
+E1 y1 0 x 0 1
+R1 y1 y2 160
+C1 y2 0 1p
+E2 y3 0 y2 0 1
+R2 y3 y4 160
+C2 y4 0 1p
+Bout OUT 0 V=0.9+0.9*tanh((v(y4)-0.9)/0.9)
+{other} OUT c1 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1
+Rc1 c1 0 1meg
+Rb IBIAS 0 1meg
+.ends lc_opamp
+"""
+
+
+@pytest.mark.parametrize("dominant, other", [("c2", "c1"), ("c1", "c2")])
+def test_split_without_dominant_capacitor(tmp_path, dominant, other):
+    figures = run_split(tmp_path, dominant_pole_opamp(f"Xc{dominant}", f"Xc{other}"))
+    assert figures["settling_ns"] < 20
+    assert figures[f"settling_ns_without_{other}"] == pytest.approx(figures["settling_ns"], rel=0.02)
+    assert figures[f"settling_ns_without_{dominant}"] == 98
+
+
+def test_split_missing_opamp_fails(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="did not run"):
+        run_split(tmp_path, IDEAL_OPAMP, {"Xb vocm nb ob ibb pd avdd vss lc_opamp": "Xb vocm nb ob ibb pd avdd vss"})
+
+
 # the start-up bench with behavioural stand-ins whose recoveries are single time constants
 
-def startup_models(iref_tau_us, out_tau_us):
+def startup_models(iref_tau_us, out_tau_us, injector_needed=True):
     # Xmsu3 stands where the bench finds the start-up injector; with its multiplier at 1e-9 the
     # stand-in's drive drops below a part in a thousand and the current never returns. It is fed from
     # its own source, so that the AVDD current in power-down stays that of the stand-ins alone.
+    injector = "min(1, i(Vm)*1e6)" if injector_needed else "1"
     return f"""
 .subckt lc_bias IOPA IOPB IGMA IGMB PD AVDD VSS
 Bfeed feed VSS V=v(AVDD)
 Vm feed m 0
 Xmsu3 m m VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 m=1
-Bdrive x0 VSS V=v(AVDD)/1.8*(1-v(PD)/1.8)*min(1, i(Vm)*1e6)
+Bdrive x0 VSS V=v(AVDD)/1.8*(1-v(PD)/1.8)*{injector}
 Rx x0 x 1k
 Cx x VSS {iref_tau_us * 1e-9:g}
 Bsink IOPA VSS I=10u*v(x)
@@ -190,10 +265,31 @@ def test_recovery_takes_the_slower_signal(tmp_path, iref_tau, out_tau):
     expected_ramp = max(after_ramp(iref_tau, 0.01), after_ramp(out_tau, 0.007 / 0.2))
     assert figures["recover_ramp_us"] == pytest.approx(max(expected_ramp, 0), rel=0.1, abs=0.02)
     assert figures["recover_us"] == max(figures["recover_pd_us"], figures["recover_ramp_us"])
-    assert figures["recover_us_without_startup"] == 99
     assert figures["pd_current_ua"] == pytest.approx(0, abs=0.01)
 
 
 def test_startup_bench_with_garbled_cell_fails(tmp_path):
     with pytest.raises(pytest.fail.Exception, match="did not run"):
         run_startup(tmp_path, 0.2, 0.05, {"Xop vocm inm out ib pd avdd vss lc_opamp": "Xop vocm inm out ib pd avdd"})
+
+
+# the bench without the start-up injector, against the intact run's final values
+
+def run_removed(tmp_path, injector_needed, changes=None):
+    return run_bench(tmp_path, "bias_startup_removed.sp", startup_models(0.2, 0.05, injector_needed), changes,
+                     "recover_us_without_startup")
+
+
+def test_removed_injector_never_recovers(tmp_path):
+    assert run_removed(tmp_path, True)["recover_us_without_startup"] == 99
+
+
+def test_removed_injector_that_is_not_needed(tmp_path):
+    # a stand-in that starts without its injector recovers as the intact one does, after PD falls
+    figures = run_removed(tmp_path, False)
+    assert figures["recover_us_without_startup"] == pytest.approx(0.2 * math.log(100), rel=0.05)
+
+
+def test_removed_bench_with_garbled_cell_fails(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="did not run"):
+        run_removed(tmp_path, True, {"Xbias iopa iopb igma igmb pd avdd vss lc_bias": "Xbias iopa iopb pd avdd vss lc_bias"})

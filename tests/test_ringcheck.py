@@ -313,8 +313,10 @@ def test_widest_corner_that_magic_draws_passes(tmp_path, capsys, monkeypatch):
 
 # built cells
 
-# besides the outer substrate ring: the shifter's n-channel row ring and one well ring for each p-channel group
-INNER_RINGS = {name: 3 for name in CELLS if name.startswith("lc_level_shifter")} | {"lc_sensor_sink": 4}
+# closed rings of the cells with more than one: the shifter's outer substrate ring, its n-channel row ring and
+# a well ring for each supply; the sink's reference well besides; a ring for each pair of the op amp's rows
+# and one around its capacitors; the bias's outer ring, n-channel ring and well ring
+RINGS = {name: 4 for name in CELLS if name.startswith("lc_level_shifter")} | {"lc_sensor_sink": 5, "lc_opamp": 6, "lc_bias": 3}
 
 
 # these read what make built, so make unit runs make first
@@ -322,5 +324,5 @@ INNER_RINGS = {name: 3 for name in CELLS if name.startswith("lc_level_shifter")}
 def test_built_cell_passes(capsys, cell):
     status, out = run(capsys, BUILT / f"{cell}.gds")
     assert status == 0, out
-    rings = 1 + INNER_RINGS.get(cell, 0)
+    rings = RINGS.get(cell, 1)
     assert out.startswith(f"{cell}: {rings} closed ring{'s' if rings > 1 else ''}, ")

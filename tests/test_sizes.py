@@ -327,6 +327,8 @@ def test_every_cell_is_built_and_signed_off():
     for config in ("primitives", "sensor_bias"):
         text = (ROOT / "signoff" / f"{config}.toml").read_text()
         listed += re.search(r"cells = \[(.*?)\]", text, re.S).group(1)
+    channel = (ROOT / "signoff" / "channel.toml").read_text()
+    listed += " ".join(f'"{name}"' for name in re.findall(r'\[\[cell\]\]\nname = "(\w+)"\nparasitics = "rc"', channel))
 
     for name in CELLS:
         assert re.search(rf"\b{name}\b", makefile), name

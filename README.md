@@ -16,8 +16,10 @@ Each cell is a Python function of its sizes. It returns a placed layout, which l
 | lc_ring_n | closed n-well tap ring around a given box | WELL |
 | lc_level_shifter | thick-oxide inverter on DVDD, two pull-downs and cross-coupled loads on VDDIO, in a closed p+ tap ring with a p+ tap ring around the n-channel row and a well ring for each supply | A, Y, YB, DVDD, VDDIO, VSS |
 | lc_sensor_sink | level shifter, VDDIO switch, 1:1 p-channel reference and 1:10 thick-oxide mirror that sinks ten times the ISET current, in one closed p+ tap ring | ISET, ISNK, SINK_EN, DVDD, VDDIO, VSS |
+| lc_opamp | folded cascode with a class-AB output and split compensation, ten rows in pairs, each pair in a closed p+ or n-well tap ring, the two capacitors in a p+ ring of their own | INP, INM, OUT, IBIAS, PD, AVDD, VSS |
+| lc_bias | beta-multiplier reference with start-up and power-down and four sinks, in a closed p+ tap ring with a p+ ring around the n-channel rows and an n-well ring | IOPA, IOPB, IGMA, IGMB, PD, AVDD, VSS |
 
-launchcells/cells.py names every cell that `make` builds: the defaults above and, for each primitive, cells at the edges of its accepted sizes, which signoff/primitives.toml signs off with the defaults. A size that a primitive cannot draw clean, or that the kit's models do not cover, is refused before Magic runs. doc/primitives.rst describes each primitive, its sizes, their accepted ranges and its characterised figures. The op amp (lc_opamp) and the bias (lc_bias) exist as schematics, written by launchcells/opamp.py and launchcells/bias.py and characterised by the opamp_step, opamp_op and bias_startup benches of signoff/channel.toml, as doc/opamp_bias.rst describes. The sensor-bias sink and the level shifter are signed off by signoff/sensor_bias.toml, as doc/sensor_bias.rst describes, with shifter cells at the edges of its accepted sizes and at six sizes of a random draw. The channel (lc_channel), its transconductor (lc_gm) and the two-channel cell (lc_channel_pair) exist as schematics, written by launchcells/channel.py and launchcells/gm.py, and `signoff run signoff/channel.toml` holds each row of the specification to the channel's schematic with the ac, dc, noise, stress, settle and startup benches and plants the two faults of tests/faults in a copy, as doc/channel.rst describes. signoff/pending lists every part of the specification that is not built or not met.
+launchcells/cells.py names every cell that `make` builds: the defaults above and, for each primitive, cells at the edges of its accepted sizes, which signoff/primitives.toml signs off with the defaults. A size that a primitive cannot draw clean, or that the kit's models do not cover, is refused before Magic runs. doc/primitives.rst describes each primitive, its sizes, their accepted ranges and its characterised figures. The op amp (lc_opamp) and the bias (lc_bias) are written by launchcells/opamp.py and launchcells/bias.py, laid out by launchcells/opamp_layout.py (with the rows and channels of launchcells/floorplan.py) and launchcells/bias_layout.py, held to DRC, LVS and extraction by signoff/channel.toml, and characterised by its opamp_step, opamp_noise, opamp_op, opamp_split, bias_startup and bias_startup_removed benches, as doc/opamp_bias.rst describes. The sensor-bias sink and the level shifter are signed off by signoff/sensor_bias.toml, as doc/sensor_bias.rst describes, with shifter cells at the edges of its accepted sizes and at six sizes of a random draw. The channel (lc_channel), its transconductor (lc_gm) and the two-channel cell (lc_channel_pair) exist as schematics, written by launchcells/channel.py and launchcells/gm.py, and `signoff run signoff/channel.toml` holds each row of the specification to the channel's schematic with the ac, dc, noise, stress, settle and startup benches and plants the two faults of tests/faults in a copy, as doc/channel.rst describes. signoff/pending lists every part of the specification that is not built or not met.
 
 ## Tools
 
@@ -46,7 +48,7 @@ The own checks can also be run alone:
 | Command | Check |
 | --- | --- |
 | `make rings` | every guard ring is one closed loop of tap, contacts, local interconnect and metal1, and every device lies inside a ring |
-| `make density` | no res_high_po segment of the resistor array carries more than 100 µA per µm of width at 5 mA |
+| `make density` | no res_high_po segment of the resistor array carries more than 100 µA per µm of width at 5 mA, and every wire and contact array of a net above 1 mA in lc_sensor_sink, lc_opamp and lc_bias holds the kit's DC current density for the current that it carries |
 | `make deviceless` | the ring cells extract to their one port net and no device, where signoff's LVS can't judge them |
 | `make analysis` | the hand analysis of gain from the channel schematic's operating point agrees with the simulated gain within 5 % at every corner, input level and gain setting, and the noise with the pass gates' 4kT/g_ds added holds the noise row |
 
