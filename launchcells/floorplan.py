@@ -6,6 +6,7 @@ from .rows import frame_unit
 
 # risers beside each unit: sources on the left, drain and gate on the right
 RISER = 320
+HEAVY_RISER = 1400
 RISER_GAP = 200
 # a drop is a column of via1 cuts at 0.32 um pitch, with metal 0.055 um beyond the cut across the stripe
 # and 0.085 um along it, so that it fits between stripes 0.48 um apart
@@ -15,7 +16,7 @@ STRIPE_MARGIN = 80
 BUS = 400
 NARROW_BUS = 320
 BUS_SPACING = 140
-# channels of metal3 tracks below each row, joined across rows by metal4 jumpers on the right
+# channels of metal3 tracks below each row, joined across rows by metal4 jumpers
 TRACK = 500
 TRACK_SPACING = 500
 CHANNEL_GAP = 600
@@ -67,26 +68,22 @@ class Row:
     sides: list = None
 
 
-def heavy_width(part, widths):
-    return widths.get("heavy", 1400) if part.heavy else RISER
-
-
-def drop(cell, x, y, cuts):
-    """A column of via1 cuts from a stripe at x up to a bus, centred on y."""
-    height = DROP + (cuts - 1) * CUT_PITCH
+def drop(cell, x, y, count):
+    """A column of count via1 cuts from a stripe at x up to a bus, centred on y."""
+    height = DROP + (count - 1) * CUT_PITCH
     cell.paint("m1", Box.centred(x, y, DROP, height + 60))
     cell.paint("m2", Box.centred(x, y, DROP, height + 60))
     cell.paint("via1", Box.centred(x, y, DROP, height))
 
 
-def draw_row(cell, parts, x, y, rail, widths):
+def draw_row(cell, parts, x, y, rail):
     """Parts side by side from (x, y) nm; the risers that each part needs below it."""
     row = Row(parts)
     cursor = x
     for part in parts:
         geometry = cell.geometry(part.device, w=part.size.w, l=part.size.l, nf=part.size.nf)
         stripes = geometry.terminals["stripes"]
-        width = heavy_width(part, widths)
+        width = HEAVY_RISER if part.heavy else RISER
         left = 0 if part.dummy else width + RISER_GAP
         frame_left = cursor + left
         instance = cell.place(part.name, part.device, frame_left + 400 - stripes[0].x1, y,
@@ -194,7 +191,6 @@ class Channel:
             self.y[net] = y - width // 2
             self.width[net] = width
             y -= width + TRACK_SPACING
-        self.bottom = y + TRACK_SPACING
         self.reach = {net: [] for net in nets}
         self.owners = {}
 

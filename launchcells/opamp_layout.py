@@ -144,17 +144,6 @@ def near(x):
         yield column - step * JUMPER_PITCH
 
 
-def beside(rings, span):
-    """The least x of a jumper that passes the rings beside the span of y, clear of their tap bands.
-
-    Every column lies on one grid of the jumper pitch, so that columns of different nets never come nearer.
-    """
-    y1, y2 = span
-    passed = [ring.x2 for ring in rings if ring.y1 - TAP_BAND < y2 and y1 < ring.y2 + TAP_BAND]
-    edge = max(passed, default=min(ring.x2 for ring in rings)) + TAP_BAND + 1000 + JUMPER // 2
-    return -(-edge // JUMPER_PITCH) * JUMPER_PITCH
-
-
 def nets_of(parts, rail):
     nets = [rail]
     for part in parts:
@@ -180,7 +169,7 @@ def opamp_layout(sizes=OpampSizes(), cache=None, name="lc_opamp"):
             channel = Channel(cell, nets, y + sum(widths.get(net, TRACK) + TRACK_SPACING for net in nets), widths)
             top = channel.y[nets[0]] + widths.get(nets[0], TRACK) // 2
             lift = CHANNEL_GAP + (TAP_BAND + RING_CLEARANCE if index == 0 else 0)
-            row = draw_row(cell, parts, 0, top + lift, rail, {"heavy": 1400})
+            row = draw_row(cell, parts, 0, top + lift, rail)
             channels.append(channel)
             pair.append(row)
             y = row.zone.y2 + ROW_GAP
@@ -191,8 +180,8 @@ def opamp_layout(sizes=OpampSizes(), cache=None, name="lc_opamp"):
         for riser in row.risers:
             channel.land(riser, riser.width > RISER)
 
-    # jumpers: the plates' nets and OUT left of the rows beside the capacitors, the supplies in one column at
-    # the right, and every other net packed as near the rows as the rows that it passes allow
+    # jumpers: the plates' nets and OUT left of the rows beside the capacitors, every other net over the rows
+    # at the middle of its risers, which keeps its tracks short, and the supplies in one column right of those
     spans = {}
     for channel in channels:
         for net, xs in channel.reach.items():
