@@ -76,6 +76,15 @@ if max(end_iref_pd, end_out_pd) > 0
   let recover_pd_us = 99
 end
 let recover_us = max(recover_ramp_us, recover_pd_us)
+
+* an op amp that never starts rests near zero, which its own 1 % band would pass, so a bias current under
+* 1 uA or an output under 20 mV at the end of either window counts as not recovered
+if min(iref_ramp, iref_pd) < 1u
+  let recover_us = 99
+end
+if min(abs(out_ramp), abs(out_pd)) < 0.02
+  let recover_us = 99
+end
 let pd_current_ua = -1e6 * supply_pd
 let iref_ua = 1e6 * iref_ramp
 let bias_ua = 1e6 * bias_supply

@@ -371,19 +371,21 @@ still rings at the end of a 98 ns window at every corner. A 40 ns window could s
 takes longer than 40 ns, so the split bench keeps the former windows and step, and its figures stay
 comparable with the earlier runs. It never runs on an extracted netlist.
 
-The start-up bench (benches/bias_startup.sp) selects KLU as well. It feeds lc_opamp from lc_bias. AVDD rises from zero in
-1 µs with PD low, PD is high from 3 µs to 8 µs, and the run ends at 10 µs. VOCM follows AVDD at half
-its value, and the transconductor's current (55 µA at VOFF + 50 mV) follows AVDD in proportion. The
-op amp drives R_F and C_F as above into 50 Ω, 50 Ω to VOCM and 6 pF. The bench prints recover_us,
-the larger of recover_ramp_us (from the end of the ramp) and recover_pd_us (from the fall of PD),
-each the time until the op amp's bias current and its output stay within 1 % of their values at the
-end of that window (2.9 µs and 9.9 µs). A signal that is still outside its band 50 ns before the end
-of its window counts as 99 µs. pd_current_ua is the mean AVDD current of the bias and the op amp
-from 6 µs to 7.9 µs, which begins 3 µs after PD rises, as in the former bench. iref_ua and bias_ua
-are the reference current and the bias cell's own AVDD current before PD. The bias current is read
-through the bench's source Vib and the bias cell's supply current through Vbias. The maximum time
-step is 10 ns. The supply and PD corners are breakpoints, and the fast part of each recovery is
-taken in steps near 0.2 ns, so the maximum step sets the resolution of the slow tail only.
+The start-up bench (benches/bias_startup.sp) feeds lc_opamp from lc_bias. AVDD rises from zero in 1 µs
+with PD low, PD is high from 3 µs to 8 µs, and the run ends at 10 µs. VOCM follows AVDD at half its
+value, and the transconductor's current (55 µA at VOFF + 50 mV) follows AVDD in proportion. The op amp
+drives R_F and C_F as above into 50 Ω, 50 Ω to VOCM and 6 pF. The bench prints recover_us, the larger
+of recover_ramp_us (from the end of the ramp) and recover_pd_us (from the fall of PD), each the time
+until the op amp's bias current and its output stay within 1 % of their values at the end of that
+window (2.9 µs and 9.9 µs). A signal that is still outside its band 50 ns before the end of its window
+counts as 99 µs. So does a bias current under 1 µA or an output under 20 mV at the end of either
+window, because an op amp that never starts rests within its own 1 % band. pd_current_ua is the mean
+AVDD current of the bias and the op amp from 6 µs to 7.9 µs, which begins 3 µs after PD rises, as in
+the former bench. iref_ua and bias_ua are the reference current and the bias cell's own AVDD current
+before PD. The bias current is read through the bench's source Vib and the bias cell's supply current
+through Vbias. The maximum time step is 10 ns. The supply and PD corners are breakpoints, and the fast
+part of each recovery is taken in steps near 0.2 ns, so the maximum step sets the resolution of the
+slow tail only.
 
 The bench without the start-up circuit (benches/bias_startup_removed.sp) keeps the former sequence,
 with PD high from 6 µs to 11 µs, a run of 20 µs and a maximum step of 5 ns. It runs the intact
@@ -865,5 +867,6 @@ whose bias current and output recover with single time constants. recover_pd_us 
 the slower of the two first-order recoveries, and recover_ramp_us within 10 %, with either signal
 the slower one. The bench without the start-up circuit gives 99 with a stand-in that needs its
 injector. With a stand-in that starts without it, the bench gives the intact recovery after PD
-falls, within 5 % of 0.2 µs · ln 100. In each of the four benches a cell instance with missing ports
-or an unknown cell makes the test fail.
+falls, within 5 % of 0.2 µs · ln 100. A stand-in whose bias current ends at 0.9 µA, or whose output
+ends at 17.5 mV, gives 99 in the start-up bench, and one at 1.1 µA or 22.4 mV recovers. In each of
+the four benches a cell instance with missing ports or an unknown cell makes the test fail.

@@ -220,7 +220,7 @@ def test_split_missing_opamp_fails(tmp_path):
 
 # the start-up bench with behavioural stand-ins whose recoveries are single time constants
 
-def startup_models(iref_tau_us, out_tau_us, injector_needed=True):
+def startup_models(iref_tau_us, out_tau_us, injector_needed=True, current_ua=10, output_scale=1):
     # Xmsu3 stands where the bench finds the start-up injector; with its multiplier at 1e-9 the
     # stand-in's drive drops below a part in a thousand and the current never returns. It is fed from
     # its own source, so that the AVDD current in power-down stays that of the stand-ins alone.
@@ -233,7 +233,7 @@ Xmsu3 m m VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 m=1
 Bdrive x0 VSS V=v(AVDD)/1.8*(1-v(PD)/1.8)*{injector}
 Rx x0 x 1k
 Cx x VSS {iref_tau_us * 1e-9:g}
-Bsink IOPA VSS I=10u*v(x)
+Bsink IOPA VSS I={current_ua:g}u*v(x)
 .ends lc_bias
 
 .subckt lc_opamp INP INM OUT IBIAS PD AVDD VSS
@@ -241,13 +241,14 @@ Rb AVDD IBIAS 10k
 Bdrive y0 VSS V=v(AVDD)/1.8*(1-v(PD)/1.8)
 Ry y0 y 1k
 Cy y VSS {out_tau_us * 1e-9:g}
-Bout OUT VSS V=v(INP)-0.2*v(y)
+Bout OUT VSS V={output_scale:g}*(v(INP)-0.2*v(y))
 .ends lc_opamp
 """
 
 
-def run_startup(tmp_path, iref_tau_us, out_tau_us, changes=None):
-    return run_bench(tmp_path, "bias_startup.sp", startup_models(iref_tau_us, out_tau_us), changes, "recover_us")
+def run_startup(tmp_path, iref_tau_us, out_tau_us, changes=None, **levels):
+    return run_bench(tmp_path, "bias_startup.sp", startup_models(iref_tau_us, out_tau_us, **levels), changes,
+                     "recover_us")
 
 
 @pytest.mark.parametrize("iref_tau, out_tau", [(0.2, 0.05), (0.05, 0.2)], ids=["current", "output"])
@@ -266,6 +267,18 @@ def test_recovery_takes_the_slower_signal(tmp_path, iref_tau, out_tau):
     assert figures["recover_ramp_us"] == pytest.approx(max(expected_ramp, 0), rel=0.1, abs=0.02)
     assert figures["recover_us"] == max(figures["recover_pd_us"], figures["recover_ramp_us"])
     assert figures["pd_current_ua"] == pytest.approx(0, abs=0.01)
+
+
+# an op amp that never starts rests in its own 1 % band, so a bias current under 1 uA or an output under
+# 20 mV counts as not recovered
+
+@pytest.mark.parametrize("levels, recovered", [
+    ({"current_ua": 0.9}, False), ({"current_ua": 1.1}, True),
+    ({"output_scale": 0.025}, False), ({"output_scale": 0.032}, True),
+])
+def test_startup_that_rests_near_zero_never_recovers(tmp_path, levels, recovered):
+    figures = run_startup(tmp_path, 0.2, 0.05, **levels)
+    assert (figures["recover_us"] < 99) == recovered
 
 
 def test_startup_bench_with_garbled_cell_fails(tmp_path):
