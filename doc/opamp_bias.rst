@@ -706,15 +706,15 @@ extracted with capacitance alone settles in 14.5 ns.
 Scratch runs on the netlist extracted with capacitance alone, at tt, show where the time goes. They
 edit a copy of the extracted netlist, which is not kept. With every wiring capacitance removed the op
 amp settles in 8.8 ns, as on the schematic. Removing the wiring capacitance of one net at a time, on
-the second drawing, gave 10.9 ns for ca, 11.4 ns for gn, 11.5 ns for fa, 11.7 ns for gp and 11.7 ns
-for INM, against 14.0 ns with all of it. On the kept drawing the same runs gave 9.9 ns for the
-NMOS cascode gate vbnc, 11.1 ns for fa and 11.2 ns for ca, against 14.5 ns. The nodes of the folded
-cascode and its bias thus carry the loss, and the bias gates through the signal nets that the wiring
-couples to them. An ideal 0.5 pF capacitor from vbpc to AVDD gave 11.5 ns and 60.6° in the same scratch runs.
-On the schematic a pfet_01v8 capacitor of 10 µm by 6 µm in that place slowed settling from 8.6 ns to
-9.9 ns and lowered pm_cm from 66.0° to 57.3°, so it was not kept. The common-mode margin at ff_cold is under 60° on the schematic already
-(55.5°). Meeting the budget after extraction needs a first stage with more margin for these
-capacitances, which is a change of the op amp's design and not of its layout.
+the second drawing, gave 10.9 ns for ca, 11.4 ns for gn, 11.5 ns for fa, 11.7 ns for gp and 11.7 ns for
+INM, against 14.0 ns with all of it. On the kept drawing the same runs gave 9.9 ns for the NMOS cascode
+gate vbnc, 11.1 ns for fa and 11.2 ns for ca, against 14.5 ns. The nodes of the folded cascode and its
+bias thus carry the loss, and the bias gates through the signal nets that the wiring couples to them.
+An ideal 0.5 pF capacitor from vbpc to AVDD gave 11.5 ns and 60.6° in the same scratch runs. On the
+schematic a pfet_01v8 capacitor of 10 µm by 6 µm in that place slowed settling from 8.6 ns to 9.9 ns
+and lowered pm_cm from 66.0° to 57.3°, so it was not kept. The common-mode margin at ff_cold is under
+60° on the schematic already (55.5°). Meeting the budget after extraction needs a first stage with more
+margin for these capacitances, which is a change of the op amp's design and not of its layout.
 
 Run budget
 ==========
