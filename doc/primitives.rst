@@ -316,9 +316,9 @@ the disable switch, which reach it through the ring and the right dummy. ``make 
 
 None of the 854 wires of ISNK and VSS is over its limit. The least margin is 87.64 %, in the 9 µm
 metal2 bus of ISNK, which carries 3.1145 mA against 25.2 mA. An inner finger strap of the mirror
-carries 2/32 of its device's 0.311 mA at ISNK = 3.3 V, 19.5 µA. Note that the 1 mA rule leaves
-VDDIO unjudged, although the switch's 0.603 mA reaches the top channel through a single via2 cut,
-which the kit rates at 0.48 mA.
+carries 2/32 of its device's 0.311 mA at ISNK = 3.3 V, 19.5 µA. The 1 mA rule leaves VDDIO
+unjudged. The switch's 0.603 mA reaches the top channel through two via2 cuts, because the kit rates
+one at 0.48 mA.
 
 A layout that records no wires makes ``python -m launchcells wires`` fail for its cell, and
 ``make density`` then fails too, after every other check has run.

@@ -199,7 +199,11 @@ def sink_layout(sizes=SinkSizes(), cache=None, name="lc_sensor_sink"):
     # risers to the shifter's top channel: VDDIO ties the reference's well on its way
     top.pin("VDDIO", vddio_x, lines["VDDIO"].cy, layer="m2")
     cell.carry("wire", "VDDIO", "m2", RISER, switched)
-    cell.carry("cuts", "VDDIO", "via2", 1, switched)
+
+    # the reference's 0.6 mA crosses to the track in two via2 cuts, because one is rated at 0.48 mA
+    track = top.track_y("VDDIO")
+    crossing = cell.contact("via2", Box(vddio_x - 340, track - 140, vddio_x + 340, track + 140))
+    cell.carry("cuts", "VDDIO", "via2", cuts("via2", crossing), switched)
     cell.via("via1", vddio_x, well_sides[1].cy)
     top.pin("YB", off_gate.cx, off_gate.cy, layer="m2")
     gate_x = disable.top.x1 + 160
