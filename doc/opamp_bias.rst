@@ -226,15 +226,16 @@ top of the fingers and the drain bus at their foot, to keep down the coupling be
 device of one finger has a via at the middle of each stripe instead. One metal2 riser from each bus
 and one from the gate run down to a channel of metal3 tracks below the row, sources on the left and
 drain and gate on the right. Nets that reach more than one channel are joined by metal4 jumpers. fb,
-sb and OUT run on the left, beside the capacitors. AVDD and VSS share one column on the right, and
-every other net is packed in columns as near the rows as the rows that it passes allow.
+sb and OUT run on the left, beside the capacitors. Every other net's jumper runs over the rows at the
+middle of its risers, where its tracks are shortest, and AVDD and VSS share one column right of
+those.
 
 The split capacitors stand at the left of the rows, level with the input pair and the NMOS output
 row, in a p+ ring of their own, which is tied in metal1 to the ring of those rows. Their bottom plates
 reach OUT through metal3 and their top plates reach fb and sb through metal5, so that the links cross
 no track.
 
-The layout is 99.1 µm by 170.2 µm, and signoff gives its area as 16872 µm². OUT, IBIAS, PD, AVDD and
+The layout is 87.6 µm by 170.2 µm, and signoff gives its area as 14899 µm². OUT, IBIAS, PD, AVDD and
 VSS are labelled on metal4 at the top ends of their jumpers, and INP and INM on metal3 at the right
 ends of their tracks. The inner nets fb, sb, gp, gn, vbn and tail are labelled, so that a bench can
 probe them on the extracted netlist. ``make rings`` finds six closed rings with every transistor and
