@@ -326,14 +326,14 @@ row is met at every corner.
      - 19.31
    * - tt
      - 2 mA
-     - −2.54
+     - −2.53
      - 0.35
      - 2.63
      - 4.35
      - 8.79
    * - tt
      - 3 mA
-     - −3.15
+     - −3.14
      - −0.04
      - 2.19
      - 3.80
@@ -375,29 +375,29 @@ row is met at every corner.
      - 8.81
    * - ff_cold
      - 3 mA
-     - −3.10
+     - −3.09
      - −0.18
-     - 2.15
+     - 2.16
      - 3.92
      - 5.47
    * - ss_low_supply
      - 1 mA
-     - −2.69
+     - −2.68
      - −0.09
      - 2.43
      - 4.53
      - 15.19
    * - ss_low_supply
      - 2 mA
-     - −3.31
-     - −0.59
+     - −3.30
+     - −0.58
      - 1.76
      - 3.62
      - 6.83
    * - ss_low_supply
      - 3 mA
      - −3.76
-     - −0.90
+     - −0.89
      - 1.37
      - 3.09
      - 4.13

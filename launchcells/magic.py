@@ -444,7 +444,7 @@ class Cell:
     instances: list = field(default_factory=list)
     shapes: list = field(default_factory=list)
     ports: list = field(default_factory=list)
-    # (kind, inner box) of each tap ring drawn so far
+    # (kind, inner box, names of the transistors it judged) of each tap ring drawn so far
     rings: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     # (kind, net, layer, size, devices, share) of each wire held by the metal width check

@@ -2,7 +2,7 @@ from dataclasses import replace
 
 from .floorplan import (CHANNEL_GAP, JUMPER, JUMPER_PITCH, RISER, TRACK, TRACK_SPACING, Channel, Part, draw_row, jumper,
                         ring_rows)
-from .magic import Box, Cell, bounding
+from .magic import Box, Cell, LayoutError, bounding
 from .opamp import THIN, OpampSizes, Size
 from .rings import RING_CLEARANCE, TAP_BAND, draw_ring
 
@@ -205,6 +205,8 @@ def opamp_layout(sizes=OpampSizes(), cache=None, name="lc_opamp"):
         for x in near(middle_of(net, channels)):
             if not any(low < y2 + JUMPER_PITCH and y1 - JUMPER_PITCH < high for low, high in columns.get(x, [])):
                 break
+        else:
+            raise LayoutError(f"{cell.name}: no free column for the jumper of {net}")
         columns.setdefault(x, []).append((y1, y2))
         jumpers[net] = jumper(cell, net, channels, x, JUMPER)
     x = max(columns, default=max(ring.x2 for ring in rings)) + 2 * JUMPER_PITCH

@@ -31,21 +31,25 @@ def check_latchup(cell, inner, kind):
     """Refuse a transistor that the ring just outside inner taps and that lies beyond LU.2 and LU.3's reach.
 
     A p ring taps the n-channel transistors inside it, an n ring the p-channel ones in its well. A transistor
-    inside a ring of the same kind drawn before is tapped by that nearer ring and judged there.
+    that a ring of the same kind drawn before has already judged is tapped by that nearer ring; one placed
+    inside it afterwards is judged here. The names of the transistors judged are returned.
     """
+    judged = set()
     for instance in cell.instances:
         if device(instance.device).kind != "mosfet" or instance.device[0] == kind:
             continue
         diffusion = instance.terminals("diffusion")[0]
         if not inner.contains(diffusion):
             continue
-        if any(drawn == kind and nearer.contains(diffusion) for drawn, nearer in cell.rings):
+        judged.add(instance.name)
+        if any(drawn == kind and instance.name in earlier for drawn, _nearer, earlier in cell.rings):
             continue
         distance = reach(inner, diffusion) + TAP_BAND // 2
         if distance >= LATCHUP_REACH:
             raise LayoutError(f"{cell.name}: diffusion of {instance.name} lies {distance / 1000:g} um from the "
                               f"ring's tap contacts, and LU.2 and LU.3 need less than {um(LATCHUP_REACH)} um; "
                               "narrower fingers are needed")
+    return judged
 
 
 def check_hole(width, height):
@@ -70,8 +74,7 @@ def draw_ring(cell, inner, kind, thick=False):
     if kind not in ("p", "n"):
         raise LayoutError(f"ring kind '{kind}' is neither p nor n")
     check_hole(inner.width, inner.height)
-    check_latchup(cell, inner, kind)
-    cell.rings.append((kind, inner))
+    cell.rings.append((kind, inner, check_latchup(cell, inner, kind)))
     prefix = "mv" if thick else ""
     tap, contact = f"{prefix}{kind}tap", f"{prefix}{kind}tapc"
     sides = band(inner, 0, TAP_BAND)

@@ -61,8 +61,8 @@ def test_every_device_lies_in_a_ring_of_its_kind(cell):
             body = one.terminals("diffusion")[0]
         else:
             kind, body = "p", one.box
-        assert any(drawn == kind and inner.contains(body) for drawn, inner in cell.rings), one.name
-    assert sorted(kind for kind, _inner in cell.rings) == ["n", "p", "p"]
+        assert any(drawn == kind and inner.contains(body) for drawn, inner, _judged in cell.rings), one.name
+    assert sorted(kind for kind, _inner, _judged in cell.rings) == ["n", "p", "p"]
 
 
 def test_rs_is_one_segment_between_dummies(cell):

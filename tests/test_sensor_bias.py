@@ -185,6 +185,13 @@ def test_latchup_reach_is_judged_by_the_nearer_ring_of_the_same_kind(cache):
     draw_ring(cell, Box(19000, 19000, 22500, 23000), "p", thick=True)
     check_latchup(cell, Box(0, 0, 45000, 45000), "p")
 
+    # a device placed inside the nearer ring after that ring was drawn was never judged by it
+    late = Cell("reach", cache=cache)
+    draw_ring(late, Box(19000, 19000, 22500, 23000), "p", thick=True)
+    late.place("far", "nfet_g5v0d10v5", 20000, 20000, w=1.5, l=0.5, nf=1)
+    with pytest.raises(LayoutError, match="LU.2 and LU.3"):
+        check_latchup(late, Box(0, 0, 45000, 45000), "p")
+
     other = Cell("reach", cache=cache)
     other.place("far", "nfet_g5v0d10v5", 20000, 20000, w=1.5, l=0.5, nf=1)
     draw_ring(other, Box(19000, 19000, 22500, 23000), "n", thick=True)
