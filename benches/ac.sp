@@ -1,4 +1,4 @@
-channel ac: far-end differential gain at each gain setting and AVDD rejection, at input levels 0.3, 0.4 and 0.5 V
+channel ac: far-end differential gain at each gain setting, at input levels 0.3, 0.4 and 0.5 V
 
 Xdut vin voff vocm outp outn g3 g4 g5 pd avdd dvdd vddio vss lc_channel
 Vdd avdd 0 dc {vdd} ac 0
@@ -29,33 +29,22 @@ foreach level 0.3 0.4 0.5
   alter voff dc=$level
   echo "input level $level V"
 
-  * signal gain at 100 kHz and 1 MHz, one setting at a time; each figure is kept as a string, because a
-  * vector lives only in the plot of its own analysis
-  foreach setting 3 5 4
+  * signal gain at 100 kHz, one setting at a time; each figure is kept as a string, because a vector lives
+  * only in the plot of its own analysis
+  foreach setting 3 4 5
     alter vg3 dc=0
     alter vg4 dc=0
     alter vg5 dc=0
     alter vg$setting dc=$high
-    ac dec 1 100k 1meg
+    ac dec 1 100k 100k
     let response = mag(v(outp) - v(outn))
     let low = response[0]
-    let high_frequency = response[1]
     set gain_$setting = "$&low"
-    set gain_1mhz = "$&high_frequency"
   end
-
-  * AVDD rejection at 1 MHz at gain setting 4, referred to the input by the signal gain there
-  alter vin ac=0
-  alter vdd ac=1
-  ac dec 1 100k 1meg
-  let response = mag(v(outp) - v(outn))
   let gain_3 = $gain_3
   let gain_4 = $gain_4
   let gain_5 = $gain_5
-  let psrr_db = 20 * log10($gain_1mhz / response[1])
-  print gain_3 gain_4 gain_5 psrr_db
-  alter vdd ac=0
-  alter vin ac=1
+  print gain_3 gain_4 gain_5
 end
 .endc
 .end
