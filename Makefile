@@ -19,7 +19,7 @@ SENSOR_BIAS = $(SHIFTERS) lc_sensor_sink
 STAGES = lc_opamp lc_bias
 CELLS = $(PAIRS) $(MIRRORS) $(RES_ARRAYS) $(MIM_ARRAYS) $(RINGS) $(SENSOR_BIAS) $(STAGES)
 # cells with a schematic and no layout yet
-SCHEMATICS = lc_gm lc_channel lc_channel_pair
+SCHEMATICS = lc_gm lc_protect lc_gain lc_channel lc_channel_pair
 CONFIGS = primitives channel sensor_bias
 
 # python sources of each cell, so that a change rebuilds only the cells it touches
@@ -37,8 +37,10 @@ SOURCES_lc_opamp = launchcells/opamp.py launchcells/opamp_layout.py launchcells/
 SOURCES_lc_bias = launchcells/opamp.py launchcells/bias.py launchcells/bias_layout.py launchcells/rings.py \
 	launchcells/rows.py launchcells/route.py
 SOURCES_lc_gm = launchcells/opamp.py launchcells/pair.py launchcells/gm.py
+SOURCES_lc_protect = launchcells/opamp.py launchcells/shifter.py launchcells/protect.py
+SOURCES_lc_gain = launchcells/opamp.py launchcells/shifter.py launchcells/gain.py
 SOURCES_lc_channel = $(SOURCES_lc_gm) launchcells/bias.py launchcells/res_array.py launchcells/shifter.py \
-	launchcells/channel.py
+	launchcells/protect.py launchcells/gain.py launchcells/channel.py
 SOURCES_lc_channel_pair = $(SOURCES_lc_channel)
 
 .PHONY: all test unit rings deviceless density analysis signoff $(CELLS) $(SCHEMATICS)

@@ -59,8 +59,8 @@ foreach level 0.3 0.4 0.5
   let simulated_5 = $gain_5
   let simulated_gm = $alone
   print simulated_3 simulated_4 simulated_5 simulated_gm
-  let pass_vin_gds = @m.xdut.xmpass_vin.msky130_fd_pr__nfet_g5v0d10v5[gds]
-  let pass_voff_gds = @m.xdut.xmpass_voff.msky130_fd_pr__nfet_g5v0d10v5[gds]
+  let pass_vin_gds = @m.xdut.xprotect.xmpass_vin.msky130_fd_pr__nfet_g5v0d10v5[gds]
+  let pass_voff_gds = @m.xdut.xprotect.xmpass_voff.msky130_fd_pr__nfet_g5v0d10v5[gds]
   echo "pass gates"
   print pass_vin_gds pass_voff_gds
 
@@ -105,11 +105,11 @@ foreach level 0.3 0.4 0.5
   foreach side p n
     echo "segments $side"
     foreach segment 1 2 3 4 5
-      let rf_head = @r.xdut.xrf{$side}{$segment}.x0.rhead[resistance]
-      let rf_body = @r.xdut.xrf{$side}{$segment}.x0.rbody[resistance]
-      let rf_tc1 = @xdut.xrf{$side}{$segment}.x0:rbody_model[tc1]
-      let rf_tc2 = @xdut.xrf{$side}{$segment}.x0:rbody_model[tc2]
-      let rf_tnom = @xdut.xrf{$side}{$segment}.x0:rbody_model[tnom]
+      let rf_head = @r.xdut.xgain.xrf{$side}{$segment}.x0.rhead[resistance]
+      let rf_body = @r.xdut.xgain.xrf{$side}{$segment}.x0.rbody[resistance]
+      let rf_tc1 = @xdut.xgain.xrf{$side}{$segment}.x0:rbody_model[tc1]
+      let rf_tc2 = @xdut.xgain.xrf{$side}{$segment}.x0:rbody_model[tc2]
+      let rf_tnom = @xdut.xgain.xrf{$side}{$segment}.x0:rbody_model[tnom]
       print rf_head rf_body rf_tc1 rf_tc2 rf_tnom
     end
     foreach segment 1 2 3 4 5 6 7 8 9 10
@@ -127,12 +127,12 @@ end
 alter vin dc=0.55
 alter voff dc=0.5
 op
-let pass_gate_ohm = 1 / @m.xdut.xmpass_vin.msky130_fd_pr__nfet_g5v0d10v5[gds]
+let pass_gate_ohm = 1 / @m.xdut.xprotect.xmpass_vin.msky130_fd_pr__nfet_g5v0d10v5[gds]
 echo "input window top"
 print pass_gate_ohm
 
 * C_F from the kit's model, for the R_F·C_F time constant
-let feedback_cap_ff = 1e15 * @c.xdut.xcfp.c1[capacitance]
+let feedback_cap_ff = 1e15 * @c.xdut.xgain.xcfp.c1[capacitance]
 print feedback_cap_ff
 .endc
 .end

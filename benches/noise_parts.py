@@ -8,6 +8,9 @@ PARTS = (("xgm", "transconductors"), ("xop", "op_amps"), ("xrf", "feedback"), ("
          ("xmsw", "switches"), ("xmpass", "pass_gates"), ("xmbleed", "bleeders"), ("xbias", "bias"),
          ("xbt", "back_terminations"), ("xls", "shifters"))
 
+# the input protection and the gain network are cells of their own, whose parts are labelled one level down
+CONTAINERS = ("xprotect", "xgain")
+
 # each device's noise is listed once in total and again by mechanism; only the totals are summed
 MECHANISM = re.compile(r"\.(id|1overf|rd|rs|rg|sid|corl)$|_(thermal|flicker)$")
 
@@ -28,7 +31,10 @@ def main(folder):
         parts = name[len("onoise_"):].split(".")
         if "xdut" not in parts:
             continue
-        instance = parts[parts.index("xdut") + 1]
+        level = parts.index("xdut") + 1
+        if parts[level] in CONTAINERS and level + 1 < len(parts):
+            level += 1
+        instance = parts[level]
         label = next((label for prefix, label in PARTS if instance.startswith(prefix)), None)
         if label is None:
             sys.exit(f"noise_parts: {name} belongs to no known part")

@@ -1,7 +1,8 @@
 from dataclasses import dataclass
 from functools import partial
 
-from . import bias, bias_layout, channel, gm, mim_array, mirror, opamp, opamp_layout, pair, res_array, rings, shifter, sink
+from . import (bias, bias_layout, channel, gain, gm, mim_array, mirror, opamp, opamp_layout, pair, protect, res_array,
+               rings, shifter, sink)
 from .magic import LayoutError
 from .mim_array import MimArraySizes
 from .mirror import MirrorSizes
@@ -130,6 +131,8 @@ CELLS = {
 # cells with a schematic and no layout yet
 SCHEMATICS = {
     "lc_gm": partial(gm.gm_schematic, gm.GmSizes()),
+    "lc_protect": partial(protect.protect_schematic, protect.ProtectSizes()),
+    "lc_gain": partial(gain.gain_schematic, gain.GainSizes()),
     "lc_channel": partial(channel.channel_schematic, channel.ChannelSizes()),
     "lc_channel_pair": partial(channel.channel_pair_schematic, channel.ChannelSizes()),
 }

@@ -1,4 +1,10 @@
 * lc_channel: written by python -m launchcells netlist from the cell's sizes; do not edit
+.subckt lc_protect VIN VOFF VIN_I VOFF_I AVDD VSS
+Xmpass_vin VIN AVDD VIN_I VSS sky130_fd_pr__nfet_g5v0d10v5 W=60 L=0.5 nf=6 m=2
+Xmbleed_vin VIN_I AVDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 m=1
+Xmpass_voff VOFF AVDD VOFF_I VSS sky130_fd_pr__nfet_g5v0d10v5 W=60 L=0.5 nf=6 m=2
+Xmbleed_voff VOFF_I AVDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 m=1
+.ends lc_protect
 .subckt lc_pair GA GB SA SB DA DB WELL
 XmD1 WELL WELL WELL WELL sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=4 m=1
 XmA1 DA GA SA WELL sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=4 m=1
@@ -134,6 +140,37 @@ XrS8 A B SUB sky130_fd_pr__res_high_po_5p73 L=7.55 mult=1
 XrS9 A B SUB sky130_fd_pr__res_high_po_5p73 L=7.55 mult=1
 XrS10 A B SUB sky130_fd_pr__res_high_po_5p73 L=7.55 mult=1
 .ends lc_res_array
+.subckt lc_level_shifter A Y YB DVDD VDDIO VSS
+Xmi1 AB A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 m=1
+Xmi2 AB A DVDD DVDD sky130_fd_pr__pfet_g5v0d10v5 W=3 L=0.5 nf=1 m=1
+Xmn1 YB A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=0.5 nf=1 m=1
+Xmn2 Y AB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=0.5 nf=1 m=1
+Xmp1 YB Y VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=0.5 nf=1 m=1
+Xmp2 Y YB VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=0.5 nf=1 m=1
+.ends lc_level_shifter
+.subckt lc_gain OP ON BP BN INMP INMN G3 G4 G5 DVDD VDDIO VSS
+Xrfp1 OP tp1 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
+Xrfp2 tp1 tp2 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
+Xrfp3 tp2 tp3 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
+Xrfp4 tp3 tp4 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
+Xrfp5 tp4 BP VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
+Xcfp BP OP sky130_fd_pr__cap_mim_m3_1 W=13 L=13 MF=1
+Xmswp3 tp3 sel3 INMP VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1
+Xmswp4 tp4 sel4 INMP VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1
+Xmswp5 BP sel5 INMP VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1
+Xrfn1 ON tn1 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
+Xrfn2 tn1 tn2 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
+Xrfn3 tn2 tn3 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
+Xrfn4 tn3 tn4 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
+Xrfn5 tn4 BN VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
+Xcfn BN ON sky130_fd_pr__cap_mim_m3_1 W=13 L=13 MF=1
+Xmswn3 tn3 sel3 INMN VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1
+Xmswn4 tn4 sel4 INMN VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1
+Xmswn5 BN sel5 INMN VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1
+Xls3 G3 sel3 selb3 DVDD VDDIO VSS lc_level_shifter
+Xls4 G4 sel4 selb4 DVDD VDDIO VSS lc_level_shifter
+Xls5 G5 sel5 selb5 DVDD VDDIO VSS lc_level_shifter
+.ends lc_gain
 .subckt lc_bias IOPA IOPB IGMA IGMB PD AVDD VSS
 Xmpdi pdb PD AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 m=1
 Xmndi pdb PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 m=1
@@ -156,45 +193,14 @@ Xmpd1 pbias pdb AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 m=1
 Xmpd2 nbias PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 m=1
 Xmpd3 kick PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 m=1
 .ends lc_bias
-.subckt lc_level_shifter A Y YB DVDD VDDIO VSS
-Xmi1 AB A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 m=1
-Xmi2 AB A DVDD DVDD sky130_fd_pr__pfet_g5v0d10v5 W=3 L=0.5 nf=1 m=1
-Xmn1 YB A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=0.5 nf=1 m=1
-Xmn2 Y AB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=0.5 nf=1 m=1
-Xmp1 YB Y VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=0.5 nf=1 m=1
-Xmp2 Y YB VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=0.5 nf=1 m=1
-.ends lc_level_shifter
 .subckt lc_channel VIN VOFF VOCM OUTP OUTN G3 G4 G5 PD AVDD DVDD VDDIO VSS
-Xmpass_vin VIN AVDD vin_i VSS sky130_fd_pr__nfet_g5v0d10v5 W=60 L=0.5 nf=6 m=2
-Xmbleed_vin vin_i AVDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 m=1
-Xmpass_voff VOFF AVDD voff_i VSS sky130_fd_pr__nfet_g5v0d10v5 W=60 L=0.5 nf=6 m=2
-Xmbleed_voff voff_i AVDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 m=1
+Xprotect VIN VOFF vin_i voff_i AVDD VSS lc_protect
 Xgmp vin_i voff_i tp5 igmp PD AVDD VSS lc_gm
 Xopp VOCM inmp op iopp PD AVDD VSS lc_opamp
-Xrfp1 op tp1 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
-Xrfp2 tp1 tp2 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
-Xrfp3 tp2 tp3 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
-Xrfp4 tp3 tp4 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
-Xrfp5 tp4 tp5 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
-Xcfp tp5 op sky130_fd_pr__cap_mim_m3_1 W=13 L=13 MF=1
-Xmswp3 tp3 sel3 inmp VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1
-Xmswp4 tp4 sel4 inmp VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1
-Xmswp5 tp5 sel5 inmp VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1
 Xbtp op OUTP VSS lc_res_array
 Xgmn voff_i vin_i tn5 igmn PD AVDD VSS lc_gm
 Xopn VOCM inmn on iopn PD AVDD VSS lc_opamp
-Xrfn1 on tn1 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
-Xrfn2 tn1 tn2 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
-Xrfn3 tn2 tn3 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
-Xrfn4 tn3 tn4 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
-Xrfn5 tn4 tn5 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
-Xcfn tn5 on sky130_fd_pr__cap_mim_m3_1 W=13 L=13 MF=1
-Xmswn3 tn3 sel3 inmn VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1
-Xmswn4 tn4 sel4 inmn VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1
-Xmswn5 tn5 sel5 inmn VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1
 Xbtn on OUTN VSS lc_res_array
+Xgain op on tp5 tn5 inmp inmn G3 G4 G5 DVDD VDDIO VSS lc_gain
 Xbias iopp iopn igmp igmn PD AVDD VSS lc_bias
-Xls3 G3 sel3 selb3 DVDD VDDIO VSS lc_level_shifter
-Xls4 G4 sel4 selb4 DVDD VDDIO VSS lc_level_shifter
-Xls5 G5 sel5 selb5 DVDD VDDIO VSS lc_level_shifter
 .ends lc_channel

@@ -3,11 +3,13 @@ from dataclasses import replace
 
 import pytest
 
-from launchcells.channel import CHANNEL_PORTS, ChannelSizes, channel_pair_schematic, channel_schematic
+from launchcells.channel import CHANNEL_PORTS, channel_pair_schematic, channel_schematic
+from launchcells.gain import GAIN_PORTS, GainSizes, gain_schematic
 from launchcells.gm import GM_PORTS, GmSizes, gm_schematic
 from launchcells.magic import LayoutError
 from launchcells.netlist import Subckt
 from launchcells.opamp import Size
+from launchcells.protect import PROTECT_PORTS, protect_schematic
 
 
 def subcircuits(text):
@@ -86,7 +88,7 @@ def test_channel_netlist():
     cells = subcircuits(channel_schematic().spice())
     assert list(cells)[-1] == "lc_channel"
     assert set(cells) == {"lc_pair", "lc_gm", "lc_opamp", "lc_res_array", "lc_bias", "lc_level_shifter",
-                          "lc_channel"}
+                          "lc_protect", "lc_gain", "lc_channel"}
     channel = cells["lc_channel"]
     assert channel[0] == list(CHANNEL_PORTS)
 
@@ -95,40 +97,53 @@ def test_channel_netlist():
     assert element(channel, "Xgmn")[1:4] == ["voff_i", "vin_i", "tn5"]
     assert element(channel, "Xbtp")[1:4] == ["op", "OUTP", "VSS"]
     assert element(channel, "Xbtn")[1:4] == ["on", "OUTN", "VSS"]
+    assert element(channel, "Xprotect")[1:-1] == ["VIN", "VOFF", "vin_i", "voff_i", "AVDD", "VSS"]
+    assert element(channel, "Xgain")[1:7] == ["op", "on", "tp5", "tn5", "inmp", "inmn"]
 
-    # both inputs see the same pass gate and bleeder, and only gates behind them
-    for port, inner in (("VIN", "vin_i"), ("VOFF", "voff_i")):
-        gate = element(channel, f"Xmpass_{port.lower()}")
+    # the inner nodes carry the protection and the followers' gates alone
+    users = Counter(net for words in channel[1] for net in words[1:-1] if "=" not in net)
+    assert users["vin_i"] == users["voff_i"] == 3
+
+
+def test_protection():
+    protect = subcircuits(protect_schematic().spice())["lc_protect"]
+    assert protect[0] == list(PROTECT_PORTS)
+
+    # both inputs see the same pass gate and bleeder
+    for port, inner in (("VIN", "VIN_I"), ("VOFF", "VOFF_I")):
+        gate = element(protect, f"Xmpass_{port.lower()}")
         assert gate[1:6] == [port, "AVDD", inner, "VSS", "sky130_fd_pr__nfet_g5v0d10v5"]
         assert float(params(gate)["W"]) == 60 and params(gate)["m"] == "2"
-        assert element(channel, f"Xmbleed_{port.lower()}")[1:6] == [inner, "AVDD", "VSS", "VSS",
+        assert element(protect, f"Xmbleed_{port.lower()}")[1:6] == [inner, "AVDD", "VSS", "VSS",
                                                                     "sky130_fd_pr__nfet_01v8"]
-    users = Counter(net for words in channel[1] for net in words[1:-1] if "=" not in net)
-    assert users["vin_i"] == users["voff_i"] == 4
 
 
 def test_gain_string_and_switches():
-    channel = subcircuits(channel_schematic().spice())["lc_channel"]
+    cells = subcircuits(gain_schematic().spice())
+    gain = cells["lc_gain"]
+    assert gain[0] == list(GAIN_PORTS)
     for side in "pn":
+        top, bottom, inm = f"O{side.upper()}", f"B{side.upper()}", f"INM{side.upper()}"
+
         # five equal segments from the op amp's output down to the transconductor, C_F across them all
-        segments = [element(channel, f"Xrf{side}{index}") for index in range(1, 6)]
-        assert [words[1:3] for words in segments] == [[f"o{side}", f"t{side}1"]] + [
-            [f"t{side}{index}", f"t{side}{index + 1}"] for index in range(1, 5)]
+        segments = [element(gain, f"Xrf{side}{index}") for index in range(1, 6)]
+        nets = [top] + [f"t{side}{index}" for index in range(1, 5)] + [bottom]
+        assert [words[1:3] for words in segments] == [[upper, lower] for upper, lower in zip(nets, nets[1:])]
         assert len({params(words)["L"] for words in segments}) == 1
-        assert element(channel, f"Xcf{side}")[1:3] == [f"t{side}5", f"o{side}"]
+        assert element(gain, f"Xcf{side}")[1:3] == [bottom, top]
 
         # the tap of gain setting G is G segments below the output
-        for gain in (3, 4, 5):
-            switch = element(channel, f"Xmsw{side}{gain}")
-            assert switch[1:6] == [f"t{side}{gain}", f"sel{gain}", f"inm{side}", "VSS", "sky130_fd_pr__nfet_g5v0d10v5"]
+        for setting in (3, 4, 5):
+            switch = element(gain, f"Xmsw{side}{setting}")
+            assert switch[1:6] == [nets[setting], f"sel{setting}", inm, "VSS", "sky130_fd_pr__nfet_g5v0d10v5"]
             assert float(params(switch)["L"]) >= 2
-    for gain in (3, 4, 5):
-        assert element(channel, f"Xls{gain}")[1:3] == [f"G{gain}", f"sel{gain}"]
+    for setting in (3, 4, 5):
+        assert element(gain, f"Xls{setting}")[1:3] == [f"G{setting}", f"sel{setting}"]
 
 
 def test_short_gain_switch_is_refused():
     with pytest.raises(LayoutError, match="at least 2 um"):
-        channel_schematic(replace(ChannelSizes(), switch=Size(20, 1.5)))
+        gain_schematic(replace(GainSizes(), switch=Size(20, 1.5)))
 
 
 def test_channel_pair_shares_all_but_the_signal_ports():
