@@ -16,10 +16,10 @@ SHIFTERS = lc_level_shifter lc_level_shifter_fingers lc_level_shifter_tall lc_le
 	lc_level_shifter_draw_1 lc_level_shifter_draw_2 lc_level_shifter_draw_3 lc_level_shifter_draw_4 \
 	lc_level_shifter_draw_5 lc_level_shifter_draw_6
 SENSOR_BIAS = $(SHIFTERS) lc_sensor_sink
-STAGES = lc_opamp lc_bias
+STAGES = lc_opamp lc_bias lc_gm lc_protect lc_gain
 CELLS = $(PAIRS) $(MIRRORS) $(RES_ARRAYS) $(MIM_ARRAYS) $(RINGS) $(SENSOR_BIAS) $(STAGES)
 # cells with a schematic and no layout yet
-SCHEMATICS = lc_gm lc_protect lc_gain lc_channel lc_channel_pair
+SCHEMATICS = lc_channel lc_channel_pair
 CONFIGS = primitives channel sensor_bias
 
 # python sources of each cell, so that a change rebuilds only the cells it touches
@@ -36,14 +36,17 @@ SOURCES_lc_opamp = launchcells/opamp.py launchcells/opamp_layout.py launchcells/
 	launchcells/route.py
 SOURCES_lc_bias = launchcells/opamp.py launchcells/bias.py launchcells/bias_layout.py launchcells/rings.py \
 	launchcells/rows.py launchcells/route.py
-SOURCES_lc_gm = launchcells/opamp.py launchcells/pair.py launchcells/gm.py
-SOURCES_lc_protect = launchcells/opamp.py launchcells/shifter.py launchcells/protect.py
-SOURCES_lc_gain = launchcells/opamp.py launchcells/shifter.py launchcells/gain.py
+SOURCES_lc_gm = launchcells/opamp.py launchcells/pair.py launchcells/gm.py launchcells/gm_layout.py \
+	launchcells/opamp_layout.py launchcells/floorplan.py launchcells/rings.py launchcells/rows.py launchcells/res_array.py
+SOURCES_lc_protect = launchcells/opamp.py launchcells/shifter.py launchcells/protect.py launchcells/protect_layout.py \
+	launchcells/rings.py launchcells/route.py
+SOURCES_lc_gain = launchcells/opamp.py launchcells/shifter.py launchcells/gain.py launchcells/gain_layout.py \
+	launchcells/rings.py launchcells/route.py launchcells/res_array.py
 SOURCES_lc_channel = $(SOURCES_lc_gm) launchcells/bias.py launchcells/res_array.py launchcells/shifter.py \
 	launchcells/protect.py launchcells/gain.py launchcells/channel.py
 SOURCES_lc_channel_pair = $(SOURCES_lc_channel)
 
-.PHONY: all test unit rings deviceless density analysis signoff $(CELLS) $(SCHEMATICS)
+.PHONY: all test unit rings deviceless density analysis mixed signoff $(CELLS) $(SCHEMATICS)
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -94,7 +97,7 @@ build/density/currents.txt: benches/density/res_array.sp netlists/lc_res_array.s
 	cd build/density && ngspice -b res_array.sp > ngspice.out 2>&1
 
 # device currents and recorded wires of the cells held by the metal width check, one folder for each cell
-METAL_CELLS = lc_sensor_sink lc_opamp lc_bias
+METAL_CELLS = lc_sensor_sink lc_opamp lc_bias lc_gm
 
 build/density/lc_%/currents.txt: benches/density/%.sp netlists/lc_%.spice
 	@mkdir -p $(@D)
@@ -116,9 +119,20 @@ density: build/density/currents.txt
 		$(PYTHON) -m launchcells.metal build/density/$$cell/wires.txt build/density/$$cell/currents.txt || status=1; \
 	done; exit $$status
 
-# hand analysis of gain against the channel schematic's simulated gain, and its noise with the pass gates' 4kT/g_ds
-analysis: $(VENV)/bin/pytest $(SCHEMATICS:%=netlists/%.spice) $(STAGES:%=netlists/%.spice)
+# hand analysis of gain against the channel schematic's simulated gain, and its noise with the pass gates' 4kT/g_ds;
+# then the hand G_m of the transconductor with its extracted R_D path against its extracted G_m
+analysis: $(VENV)/bin/pytest $(SCHEMATICS:%=netlists/%.spice) $(STAGES:%=netlists/%.spice) build/gds/lc_gm.gds
 	$(VENV)/bin/python -m launchcells.analysis
+	$(VENV)/bin/python -m launchcells.gm_extracted --schematic-runs build/signoff/channel.sim.gm_op/spec/gm_op
+
+# characterisation: the channel's schematic with the drawn stages in MIXED_CELLS replaced by their extractions, and a
+# configuration that runs the channel's benches on it with signoff sim build/mixed/channel.toml BENCH --schematic
+MIXED_CELLS ?= $(STAGES)
+mixed: netlists/lc_channel.spice $(MIXED_CELLS:%=build/gds/%.gds) $(MIXED_CELLS:%=netlists/%.spice)
+	rm -rf build/mixed
+	signoff extract signoff/channel.toml $(MIXED_CELLS)
+	$(PYTHON) -m launchcells.mixed netlists/lc_channel.spice build/mixed/lc_channel.spice \
+		$(MIXED_CELLS:%=build/extracted/%.spice) --config signoff/channel.toml build/mixed/channel.toml
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

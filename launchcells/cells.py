@@ -1,8 +1,8 @@
 from dataclasses import dataclass
 from functools import partial
 
-from . import (bias, bias_layout, channel, gain, gm, mim_array, mirror, opamp, opamp_layout, pair, protect, res_array,
-               rings, shifter, sink)
+from . import (bias, bias_layout, channel, gain, gain_layout, gm, gm_layout, mim_array, mirror, opamp, opamp_layout, pair,
+               protect, protect_layout, res_array, rings, shifter, sink)
 from .magic import LayoutError
 from .mim_array import MimArraySizes
 from .mirror import MirrorSizes
@@ -125,14 +125,14 @@ CELLS = {
     # channel stages
     "lc_opamp": Primitive(opamp_layout.opamp_layout, opamp.opamp_schematic, opamp.OpampSizes()),
     "lc_bias": Primitive(bias_layout.bias_layout, bias.bias_schematic, bias.BiasSizes()),
+    "lc_gm": Primitive(gm_layout.gm_layout, gm.gm_schematic, gm.GmSizes()),
+    "lc_protect": Primitive(protect_layout.protect_layout, protect.protect_schematic, protect.ProtectSizes()),
+    "lc_gain": Primitive(gain_layout.gain_layout, gain.gain_schematic, gain.GainSizes()),
 }
 
 
 # cells with a schematic and no layout yet
 SCHEMATICS = {
-    "lc_gm": partial(gm.gm_schematic, gm.GmSizes()),
-    "lc_protect": partial(protect.protect_schematic, protect.ProtectSizes()),
-    "lc_gain": partial(gain.gain_schematic, gain.GainSizes()),
     "lc_channel": partial(channel.channel_schematic, channel.ChannelSizes()),
     "lc_channel_pair": partial(channel.channel_pair_schematic, channel.ChannelSizes()),
 }

@@ -1,0 +1,29 @@
+transconductor alone: G_m at input levels 0.3, 0.4 and 0.5 V, from its ports
+
+Xdut inp inn out ibias pd avdd vss lc_gm
+Vdd avdd 0 {vdd}
+Vss vss 0 0
+Vpd pd 0 0
+Ibias ibias 0 50u
+
+* the output held at VOCM
+Vout out 0 0.9
+
+Vcm cm 0 0.4
+Vd d 0 dc 0 ac 1
+Einp inp cm d 0 0.5
+Einn inn cm d 0 -0.5
+
+.options klu
+
+.control
+set noaskquit
+foreach level 0.3 0.4 0.5
+  alter vcm dc=$level
+  echo "input level $level V"
+  ac dec 1 100k 100k
+  let gm_ms = -1e3 * real(i(vout))
+  print gm_ms
+end
+.endc
+.end
