@@ -37,8 +37,7 @@ foreach level 0.3 0.4 0.5
     alter vg5 dc=0
     alter vg$setting dc=$high
     ac dec 1 100k 100k
-    let response = mag(v(outp) - v(outn))
-    let low = response[0]
+    let low = mag(v(outp) - v(outn))
     set gain_$setting = "$&low"
   end
   let gain_3 = $gain_3
