@@ -14,6 +14,7 @@ Vd d 0 dc 0 ac 1
 Einp inp cm d 0 0.5
 Einn inn cm d 0 -0.5
 
+* KLU for the extracted cell: its G_m equals the default solver's to ten digits at tt
 .options klu
 
 .control

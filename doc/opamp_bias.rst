@@ -750,8 +750,8 @@ benches on its schematic in ``signoff run signoff/channel.toml``, one run at one
 dc 25 s, noise 8 s, settle 28 s, startup 18 s and stress 2 s. The extracted channel holds two op amps,
 two transconductors, the bias, the gain network and the input protection, so its extracted netlist is
 taken to grow over its schematic as the op amp's does. The noise bench is scaled by the noise ratio,
-every other bench by 30. This is a projection and not a measurement, because the transconductor,
-the input protection and the gain network are not drawn yet.
+every other bench by 30. This is a projection and not a measurement, made before the transconductor,
+the input protection and the gain network were drawn.
 
 .. list-table:: Projected sign-off of the extracted channel
    :header-rows: 1
