@@ -50,7 +50,7 @@ SOURCES_lc_channel_pair = $(SOURCES_lc_channel)
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: $(CELLS) $(SCHEMATICS)
+all: $(CELLS) $(SCHEMATICS) build/nodeset/lc_channel.spice
 
 $(CELLS): %: build/gds/%.gds netlists/%.spice
 
@@ -69,6 +69,15 @@ build/gds/%.gds: build/tcl/%.tcl
 
 netlists/%.spice: $(COMMON) $$(SOURCES_$$*)
 	$(PYTHON) -m launchcells netlist $* $@
+
+# node sets from the channel schematic's operating point at VIN = VOFF, which the channel's benches include so that
+# the operating points of the drawn stages' extractions converge without gmin stepping
+build/nodeset/lc_channel.spice: benches/nodeset/channel.sp netlists/lc_channel.spice launchcells/nodeset.py
+	@mkdir -p build/nodeset
+	sed -e "s|@PDK_ROOT@|$(PDK_ROOT)|" -e "s|@ROOT@|$(CURDIR)|" $< > build/nodeset/bench.sp
+	rm -f build/nodeset/voltages.txt
+	cd build/nodeset && ngspice -b bench.sp > ngspice.out 2>&1
+	$(PYTHON) -m launchcells.nodeset build/nodeset/voltages.txt $@
 
 $(VENV)/bin/pytest: pyproject.toml
 	$(PYTHON) -m venv $(VENV)

@@ -22,10 +22,14 @@ Cn outn 0 6p
 * the 0.1 % band of a 0.4 V output step is 0.4 mV, which the default tolerance would blur
 .option reltol=1e-5
 
+* Start every operating point from the schematic's at VIN = VOFF: without it, each one of the drawn stages'
+* extractions needs gmin stepping, which takes several times as long.
+.include $ROOT/build/nodeset/lc_channel.spice
+.options klu
+
 .control
 set noaskquit
-op
-let logic_high = v(dvdd)
+let logic_high = @vdvdd[dc]
 set logic_high = "$&logic_high"
 
 foreach setting 3 4 5
