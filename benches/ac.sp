@@ -18,10 +18,14 @@ Rterm outp outn 100
 Cp outp 0 6p
 Cn outn 0 6p
 
+* Start every operating point from the schematic's at VIN = VOFF: without it, each one of the drawn stages'
+* extractions needs gmin stepping, which takes several times as long.
+.include $ROOT/build/nodeset/lc_channel.spice
+.options klu
+
 .control
 set noaskquit
-op
-let high = v(dvdd)
+let high = @vdvdd[dc]
 set high = "$&high"
 
 foreach level 0.3 0.4 0.5

@@ -16,6 +16,11 @@ Vg5 g5 0 0
 * far-end load: the 100 ohm differential termination
 Rterm outp outn 100
 
+* Start every operating point from the schematic's at VIN = VOFF: without it, each one of the drawn stages'
+* extractions needs gmin stepping, which takes several times as long.
+.include $ROOT/build/nodeset/lc_channel.spice
+.options klu
+
 .control
 set noaskquit
 

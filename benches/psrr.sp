@@ -18,7 +18,15 @@ Rterm outp outn 100
 Cp outp 0 6p
 Cn outn 0 6p
 
-* one operating point for each level serves both AC runs, the signal's and the supply's
+* Start every operating point from the schematic's at VIN = VOFF: without it, each one of the drawn stages'
+* extractions needs gmin stepping, which takes several times as long.
+.include $ROOT/build/nodeset/lc_channel.spice
+.options klu
+
+* The rejection is a small residual of the two halves' responses: at the default tolerance two operating
+* points that both converge can differ by 0.1 dB in it.
+.option reltol=1e-5
+
 .control
 set noaskquit
 foreach level 0.3 0.4 0.5

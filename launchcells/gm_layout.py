@@ -200,6 +200,17 @@ def resistor_row(cell, sizes, x, y):
     return row, dummies
 
 
+def shielded(nets):
+    """The source rows' tracks with AVDD between the followers' sources and IBIAS.
+
+    A step at one input moves the two sources together, and what they couple into IBIAS, the gate of every I_SF
+    unit, decays slowly: in the first drawing 47 fF each stretched the transconductor's settling to 0.1 % from
+    5.7 ns to 19.8 ns at tt.
+    """
+    sources = [net for net in nets if net in ("sa", "sb")]
+    return sources + ["AVDD"] + [net for net in nets if net not in (*sources, "AVDD")]
+
+
 def absorb(cell, other, dx, dy, prefix):
     """Another cell's devices, wiring and rings moved by (dx, dy) nm into cell; its ports by name."""
     for one in other.instances:
@@ -224,11 +235,11 @@ def gm_layout(sizes=GmSizes(), cache=None, name="lc_gm"):
         channels.append(channel)
         return channel.y[nets[0]] + widths.get(nets[0], TRACK) // 2
 
-    def ring_of(kind, rail, parts_of_rows):
+    def ring_of(kind, rail, parts_of_rows, order=lambda nets: nets):
         nonlocal y
         drawn = []
         for index, parts in enumerate(parts_of_rows):
-            top = channel_under(nets_of(parts, rail))
+            top = channel_under(order(nets_of(parts, rail)))
             lift = CHANNEL_GAP + (TAP_BAND + RING_CLEARANCE if index == 0 else 0)
             row = draw_row(cell, parts, 0, top + lift, rail)
             drawn.append(row)
@@ -281,7 +292,7 @@ def gm_layout(sizes=GmSizes(), cache=None, name="lc_gm"):
                                 *output.risers], zone=bounding([pair_zone, output.zone])))
     y = max(pair_zone.y2, sides[1].y2) + ROW_GAP + RING_CLEARANCE
 
-    ring_of("n", "AVDD", source_rows(sizes))
+    ring_of("n", "AVDD", source_rows(sizes), shielded)
 
     for row, channel in zip(rows, channels):
         for riser in row.risers:

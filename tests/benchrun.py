@@ -34,7 +34,9 @@ def run_deck(tmp_path, name, text):
 
     # the kit's combined models need HSPICE compatibility, as signoff sets it
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    result = subprocess.run(["ngspice", "-b", name], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    # signoff gives the decks $ROOT, the project's root, for the node sets that make writes
+    result = subprocess.run(["ngspice", "-b", name], cwd=tmp_path, capture_output=True, text=True, timeout=600,
+                            env={**os.environ, "ROOT": str(ROOT)})
     figures = {}
     for line in result.stdout.splitlines():
         match = re.fullmatch(r"(\w+) = ([-+0-9.eE]+)", line.strip())

@@ -27,6 +27,8 @@ Boutn OUTN VSS V=v(VOCM)-v(x)/2
 
 
 def run_settle(tmp_path, rise_ns, fall_ns, changes=None):
+    # KLU stops with "out of memory" on the stand-in's behavioural sources, so the stand-in runs without it
+    changes = {".options klu\n": "", **(changes or {})}
     return run_bench(tmp_path, "settle.sp", settle_models(rise_ns, fall_ns), changes, "settling_ns")
 
 
