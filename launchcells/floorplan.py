@@ -250,3 +250,59 @@ def jumper(cell, net, channels, x, width):
     if owners:
         cell.carry("wire", net, "m4", width, sorted(owners))
     return cell.paint("m4", Box(x - width // 2, min(ys) - width // 2, x - width // 2 + width, max(ys) + width // 2))
+
+
+def nets_of(parts, rail):
+    """The nets of a row's tracks: its rail first, then each net in the order that its parts first use it."""
+    nets = [rail]
+    for part in parts:
+        if part.dummy:
+            continue
+        for net in (part.source, part.drain, part.gate):
+            if net not in nets:
+                nets.append(net)
+    return nets
+
+
+def spans_of(channels):
+    """The lowest and highest track of each net that a riser reaches."""
+    spans = {}
+    for channel in channels:
+        for net, xs in channel.reach.items():
+            if xs:
+                y1, y2 = spans.get(net, (channel.y[net], channel.y[net]))
+                spans[net] = (min(y1, channel.y[net]), max(y2, channel.y[net]))
+    return spans
+
+
+def middle_of(net, channels):
+    """The median x of a net's risers, where its jumper keeps its tracks shortest."""
+    xs = sorted(x for channel in channels for x in channel.reach.get(net, []))
+    return xs[len(xs) // 2]
+
+
+def near(x):
+    """Columns on the jumper grid, from the nearest to x outwards."""
+    column = round(x / JUMPER_PITCH) * JUMPER_PITCH
+    yield column
+    for step in range(1, 200):
+        yield column + step * JUMPER_PITCH
+        yield column - step * JUMPER_PITCH
+
+
+def packed_jumpers(cell, nets, spans, channels, columns):
+    """A narrow jumper for each net, on the free column nearest the middle of its risers.
+
+    columns maps each column taken to the spans of its jumpers, and gains the ones placed here.
+    """
+    jumpers = {}
+    for net in nets:
+        y1, y2 = spans[net]
+        for x in near(middle_of(net, channels)):
+            if not any(low < y2 + JUMPER_PITCH and y1 - JUMPER_PITCH < high for low, high in columns.get(x, [])):
+                break
+        else:
+            raise LayoutError(f"{cell.name}: no free column for the jumper of {net}")
+        columns.setdefault(x, []).append((y1, y2))
+        jumpers[net] = jumper(cell, net, channels, x, JUMPER)
+    return jumpers

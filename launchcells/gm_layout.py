@@ -1,11 +1,11 @@
 from dataclasses import replace
 
 from .floorplan import (CHANNEL_GAP, HEAVY_RISER, JUMPER, JUMPER_PITCH, RISER, TRACK, TRACK_SPACING, Channel, Part,
-                        Riser, Row, draw_row, jumper, ring_rows)
-from .gm import LVT, GmSizes, check as check_schematic
+                        Riser, Row, draw_row, jumper, nets_of, packed_jumpers, ring_rows, spans_of)
+from .gm import GmSizes, check as check_schematic
 from .magic import Box, Cell, LayoutError, bounding
 from .opamp import Size
-from .opamp_layout import middle_of, model, near, nets_of
+from .opamp_layout import model
 from .pair import RISER as PAIR_RISER, pair_layout
 from .res_array import SEGMENT_GAP, end_contact
 from .rings import RING_CLEARANCE, TAP_BAND
@@ -300,12 +300,7 @@ def gm_layout(sizes=GmSizes(), cache=None, name="lc_gm"):
 
     # jumpers: the pair's nets on its risers' columns, every other net at the middle of its risers, the supplies
     # in wide columns right of those
-    spans = {}
-    for channel in channels:
-        for net, xs in channel.reach.items():
-            if xs:
-                y1, y2 = spans.get(net, (channel.y[net], channel.y[net]))
-                spans[net] = (min(y1, channel.y[net]), max(y2, channel.y[net]))
+    spans = spans_of(channels)
     columns, jumpers = {}, {}
     for port, net in PAIR_PORTS.items():
         layer, box = ports[port]
@@ -322,15 +317,8 @@ def gm_layout(sizes=GmSizes(), cache=None, name="lc_gm"):
     packed = sorted((net for net in spans if net not in (*POWER, *DEGENERATED, *PAIR_PORTS.values())
                      and (net in ("IBIAS", "PD", "OUT") or spans[net][0] != spans[net][1])),
                     key=lambda net: spans[net][0] - spans[net][1])
-    for net in packed:
-        y1, y2 = spans[net]
-        for x in near(middle_of(net, channels)):
-            if not any(low < y2 + JUMPER_PITCH and y1 - JUMPER_PITCH < high for low, high in columns.get(x, [])):
-                break
-        else:
-            raise LayoutError(f"{cell.name}: no free column for the jumper of {net}")
-        columns.setdefault(x, []).append((y1, y2))
-        jumpers[net] = (y1, y2, x, jumper(cell, net, channels, x, JUMPER))
+    for net, line in packed_jumpers(cell, packed, spans, channels, columns).items():
+        jumpers[net] = (None, None, line.cx, line)
     rings = [inner for _kind, inner, _judged in cell.rings]
     x = max(max(columns), max(ring.x2 for ring in rings)) + 2 * JUMPER_PITCH
     for net in (*DEGENERATED, *POWER):

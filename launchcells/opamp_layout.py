@@ -1,8 +1,8 @@
 from dataclasses import replace
 
 from .floorplan import (CHANNEL_GAP, JUMPER, JUMPER_PITCH, RISER, TRACK, TRACK_SPACING, Channel, Part, draw_row, jumper,
-                        ring_rows)
-from .magic import Box, Cell, LayoutError, bounding
+                        nets_of, packed_jumpers, ring_rows, spans_of)
+from .magic import Box, Cell, bounding
 from .opamp import THIN, OpampSizes, Size
 from .rings import RING_CLEARANCE, TAP_BAND, draw_ring
 
@@ -129,32 +129,6 @@ def groups_of(sizes):
     return [(rows[k][0], rows[k][1], [rows[k][2], rows[k + 1][2]]) for k in range(0, len(rows), 2)]
 
 
-def middle_of(net, channels):
-    """The median x of a net's risers, where its jumper keeps its tracks shortest."""
-    xs = sorted(x for channel in channels for x in channel.reach.get(net, []))
-    return xs[len(xs) // 2]
-
-
-def near(x):
-    """Columns on the jumper grid, from the nearest to x outwards."""
-    column = round(x / JUMPER_PITCH) * JUMPER_PITCH
-    yield column
-    for step in range(1, 200):
-        yield column + step * JUMPER_PITCH
-        yield column - step * JUMPER_PITCH
-
-
-def nets_of(parts, rail):
-    nets = [rail]
-    for part in parts:
-        if part.dummy:
-            continue
-        for net in (part.source, part.drain, part.gate):
-            if net not in nets:
-                nets.append(net)
-    return nets
-
-
 def opamp_layout(sizes=OpampSizes(), cache=None, name="lc_opamp"):
     cell = Cell(name, **({"cache": cache} if cache else {}))
     widths = {net: WIDE for net in POWER}
@@ -182,12 +156,7 @@ def opamp_layout(sizes=OpampSizes(), cache=None, name="lc_opamp"):
 
     # jumpers: the plates' nets and OUT left of the rows beside the capacitors, every other net over the rows
     # at the middle of its risers, which keeps its tracks short, and the supplies in one column right of those
-    spans = {}
-    for channel in channels:
-        for net, xs in channel.reach.items():
-            if xs:
-                y1, y2 = spans.get(net, (channel.y[net], channel.y[net]))
-                spans[net] = (min(y1, channel.y[net]), max(y2, channel.y[net]))
+    spans = spans_of(channels)
     rings = {id(row.inner): row.inner for row in rows}.values()
     jumpers = {}
     x = min(ring.x1 for ring in rings) - TAP_BAND - 1500
@@ -200,15 +169,7 @@ def opamp_layout(sizes=OpampSizes(), cache=None, name="lc_opamp"):
                      and (net in ports or spans[net][0] != spans[net][1])),
                     key=lambda net: spans[net][0] - spans[net][1])
     columns = {}
-    for net in packed:
-        y1, y2 = spans[net]
-        for x in near(middle_of(net, channels)):
-            if not any(low < y2 + JUMPER_PITCH and y1 - JUMPER_PITCH < high for low, high in columns.get(x, [])):
-                break
-        else:
-            raise LayoutError(f"{cell.name}: no free column for the jumper of {net}")
-        columns.setdefault(x, []).append((y1, y2))
-        jumpers[net] = jumper(cell, net, channels, x, JUMPER)
+    jumpers.update(packed_jumpers(cell, packed, spans, channels, columns))
     x = max(columns, default=max(ring.x2 for ring in rings)) + 2 * JUMPER_PITCH
     for net in ("AVDD", "VSS"):
         jumpers[net] = jumper(cell, net, channels, x, WIDE)
