@@ -306,3 +306,13 @@ def packed_jumpers(cell, nets, spans, channels, columns):
         columns.setdefault(x, []).append((y1, y2))
         jumpers[net] = jumper(cell, net, channels, x, JUMPER)
     return jumpers
+
+
+def label_tracks(cell, nets, tracks):
+    """A label on the first track of each net, so that extraction keeps its name and a bench can probe it."""
+    for net in nets:
+        for found in tracks:
+            if net in found:
+                track = found[net]
+                cell.label(net, "m3", Box(track.x1, track.y1, track.x1 + 500, track.y2))
+                break

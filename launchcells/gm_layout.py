@@ -1,7 +1,8 @@
 from dataclasses import replace
 
 from .floorplan import (CHANNEL_GAP, HEAVY_RISER, JUMPER, JUMPER_PITCH, RISER, TRACK, TRACK_SPACING, Channel, Part,
-                        Riser, Row, draw_row, jumper, nets_of, packed_jumpers, ring_rows, spans_of)
+                        Riser, Row, draw_row, jumper, label_tracks, nets_of, packed_jumpers, ring_rows,
+                        spans_of)
 from .gm import GmSizes, check as check_schematic
 from .magic import Box, Cell, LayoutError, bounding
 from .opamp import Size
@@ -303,45 +304,34 @@ def gm_layout(sizes=GmSizes(), cache=None, name="lc_gm"):
     spans = spans_of(channels)
     columns, jumpers = {}, {}
     for port, net in PAIR_PORTS.items():
-        layer, box = ports[port]
-        x = box.cx
+        box = ports[port][1]
         y1, y2 = spans.get(net, (box.cy, box.cy))
-        low, high = min(y1, box.y1), max(y2, box.y2)
-        if net in ("INP", "INN"):
-            high = None
-        columns.setdefault(x, []).append((low, high if high is not None else 10 ** 9))
-        cell.via("via3", x, box.y2 - 250)
-        line = jumper(cell, net, channels, x, JUMPER) if net in spans else None
-        jumpers[net] = (low, high, x, line)
+        high = 10 ** 9 if net in ("INP", "INN") else max(y2, box.y2)
+        columns.setdefault(box.cx, []).append((min(y1, box.y1), high))
+        cell.via("via3", box.cx, box.y2 - 250)
+        jumpers[net] = jumper(cell, net, channels, box.cx, JUMPER) if net in spans else None
 
     packed = sorted((net for net in spans if net not in (*POWER, *DEGENERATED, *PAIR_PORTS.values())
                      and (net in ("IBIAS", "PD", "OUT") or spans[net][0] != spans[net][1])),
                     key=lambda net: spans[net][0] - spans[net][1])
-    for net, line in packed_jumpers(cell, packed, spans, channels, columns).items():
-        jumpers[net] = (None, None, line.cx, line)
+    jumpers.update(packed_jumpers(cell, packed, spans, channels, columns))
     rings = [inner for _kind, inner, _judged in cell.rings]
     x = max(max(columns), max(ring.x2 for ring in rings)) + 2 * JUMPER_PITCH
     for net in (*DEGENERATED, *POWER):
-        jumpers[net] = (None, None, x, jumper(cell, net, channels, x, WIDE))
+        jumpers[net] = jumper(cell, net, channels, x, WIDE)
         x += 2 * JUMPER_PITCH + WIDE
     tracks = [channel.finish() for channel in channels]
 
     # the pair's jumpers reach its risers; the inputs run up to the cell's top edge
     extent = cell.extent()
     for port, net in PAIR_PORTS.items():
-        layer, box = ports[port]
-        low, high, x, line = jumpers[net]
+        box, line = ports[port][1], jumpers[net]
         y1 = min(box.y2 - 500, line.y1 if line else box.y2 - 500)
         y2 = extent.y2 if net in ("INP", "INN") else max(box.y2, line.y2 if line else box.y2)
-        jumpers[net] = (low, high, x, cell.paint("m4", Box(x - JUMPER // 2, y1, x + JUMPER // 2, y2)))
+        jumpers[net] = cell.paint("m4", Box(box.cx - JUMPER // 2, y1, box.cx + JUMPER // 2, y2))
 
     for net in ("INP", "INN", "OUT", "IBIAS", "PD", "AVDD", "VSS"):
-        line = jumpers[net][3]
+        line = jumpers[net]
         cell.port(net, "m4", Box(line.x1, max(line.y1, line.y2 - 500), line.x2, line.y2))
-    for net in ("sa", "sb", "da", "db", "xa", "vbn", "vbnc", "vbpc"):
-        for found in tracks:
-            if net in found:
-                track = found[net]
-                cell.label(net, "m3", Box(track.x1, track.y1, track.x1 + 500, track.y2))
-                break
+    label_tracks(cell, ("sa", "sb", "da", "db", "xa", "vbn", "vbnc", "vbpc"), tracks)
     return cell

@@ -1,7 +1,7 @@
 from dataclasses import replace
 
 from .floorplan import (CHANNEL_GAP, JUMPER, JUMPER_PITCH, RISER, TRACK, TRACK_SPACING, Channel, Part, draw_row, jumper,
-                        nets_of, packed_jumpers, ring_rows, spans_of)
+                        label_tracks, nets_of, packed_jumpers, ring_rows, spans_of)
 from .magic import Box, Cell, bounding
 from .opamp import THIN, OpampSizes, Size
 from .rings import RING_CLEARANCE, TAP_BAND, draw_ring
@@ -216,10 +216,5 @@ def opamp_layout(sizes=OpampSizes(), cache=None, name="lc_opamp"):
     for net in ("INP", "INM"):
         track = next(found[net] for found in tracks if net in found)
         cell.port(net, "m3", Box(track.x2 - 500, track.y1, track.x2, track.y2))
-    for net in ("fb", "sb", "gp", "gn", "vbn", "tail"):
-        for found in tracks:
-            if net in found:
-                track = found[net]
-                cell.label(net, "m3", Box(track.x1, track.y1, track.x1 + 500, track.y2))
-                break
+    label_tracks(cell, ("fb", "sb", "gp", "gn", "vbn", "tail"), tracks)
     return cell
