@@ -50,7 +50,7 @@ SOURCES_lc_channel_pair = $(SOURCES_lc_channel)
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: $(CELLS) $(SCHEMATICS) build/nodeset/lc_channel.spice
+all: $(CELLS) $(SCHEMATICS) build/nodeset/lc_channel.spice build/nodeset/lc_opamp.spice
 
 $(CELLS): %: build/gds/%.gds netlists/%.spice
 
@@ -72,12 +72,15 @@ netlists/%.spice: $(COMMON) $$(SOURCES_$$*)
 
 # node sets from the channel schematic's operating point at VIN = VOFF, which the channel's benches include so that
 # the operating points of the drawn stages' extractions converge without gmin stepping
-build/nodeset/lc_channel.spice: benches/nodeset/channel.sp netlists/lc_channel.spice launchcells/nodeset.py
-	@mkdir -p build/nodeset
-	sed -e "s|@PDK_ROOT@|$(PDK_ROOT)|" -e "s|@ROOT@|$(CURDIR)|" $< > build/nodeset/bench.sp
-	rm -f build/nodeset/voltages.txt
-	cd build/nodeset && ngspice -b bench.sp > ngspice.out 2>&1
-	$(PYTHON) -m launchcells.nodeset build/nodeset/voltages.txt $@
+NODESET_lc_channel = benches/nodeset/channel.sp netlists/lc_channel.spice
+NODESET_lc_opamp = benches/nodeset/opamp.sp netlists/lc_opamp.spice
+
+build/nodeset/%.spice: $$(NODESET_$$*) launchcells/nodeset.py
+	@mkdir -p build/nodeset/$*
+	sed -e "s|@PDK_ROOT@|$(PDK_ROOT)|" -e "s|@ROOT@|$(CURDIR)|" $< > build/nodeset/$*/bench.sp
+	rm -f build/nodeset/$*/voltages.txt
+	cd build/nodeset/$* && ngspice -b bench.sp > ngspice.out 2>&1
+	$(PYTHON) -m launchcells.nodeset build/nodeset/$*/voltages.txt $@
 
 $(VENV)/bin/pytest: pyproject.toml
 	$(PYTHON) -m venv $(VENV)

@@ -25,6 +25,9 @@ XTf of ff vss back_termination
 Rf ff vocm 50
 Cff ff 0 6p
 
+* the schematic's operating point as the starting point, so that the extraction's needs no gmin stepping
+.include $ROOT/build/nodeset/lc_opamp.spice
+
 * the default sparse solver, because ngspice's noise analysis does not run with KLU
 .control
 set noaskquit

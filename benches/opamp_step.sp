@@ -51,6 +51,9 @@ Cfb fb 0 6p
 * KLU solves the extracted op amps many times faster than the default sparse solver
 .options klu
 
+* the schematic's operating point as the starting point, so that the extraction's needs no gmin stepping
+.include $ROOT/build/nodeset/lc_opamp.spice
+
 .control
 set noaskquit
 
@@ -98,7 +101,7 @@ foreach phase 180 0
   alter @vxb[acphase]=$phase
   alter @ixa[acmag]=0
   alter @ixb[acmag]=0
-  ac dec 50 10k 10g
+  ac dec 25 10k 10g
   set voltage_plot = $curplot
   let tv = -v(na)/v(ia)
   alter @vxa[acmag]=0
@@ -106,7 +109,7 @@ foreach phase 180 0
   alter @ixa[acmag]=1
   alter @ixb[acmag]=1
   alter @ixb[acphase]=$phase
-  ac dec 50 10k 10g
+  ac dec 25 10k 10g
   let ti = i(vxa)/(1 - i(vxa))
   let tloop = ({$voltage_plot}.tv * ti - 1)/({$voltage_plot}.tv + ti + 2)
   let tloop_db = db(tloop)

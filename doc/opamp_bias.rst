@@ -720,65 +720,93 @@ margin for these capacitances, which is a change of the op amp's design and not 
 Run budget
 ==========
 
-Each bench below was timed alone on one core at tt, as the wall time of ``taskset -c 7 signoff sim
-signoff/channel.toml BENCH --corner tt``, with and without ``--schematic``. The time includes the
-extraction of the cells. The extracted op amp holds 10646 resistors and 704 capacitors of wiring, and
-the extracted bias 2489 resistors.
+Each bench below was timed alone on one core at tt, as the wall time of ``taskset -c N signoff sim
+signoff/channel.toml BENCH --corner tt --samples 0``, first with ``--schematic`` and then without, one
+after the other. The time includes signoff's extraction of the cells, 6.6 s for lc_opamp. The earlier
+times are those of the first drawing, whose rings had continuous contact bands, and of benches without
+a node set.
 
-.. list-table:: One run on one core at tt
+.. list-table:: One run on one core at tt (s)
    :header-rows: 1
 
    * - Bench
-     - Schematic (s)
-     - Extracted (s)
-     - Ratio
+     - Schematic, earlier
+     - Extracted, earlier
+     - Schematic, now
+     - Extracted, now
    * - opamp_step (two op amps, KLU)
      - 2.5
      - 71.7
-     - 29
-   * - bias_startup (the bias and one op amp, default solver)
-     - 4.2
-     - 128.1
-     - 31
+     - 2.3, 3.0
+     - 36.7, 37.7
    * - opamp_noise (one op amp, default solver)
      - 1.5
      - 12.2
-     - 8
+     - 1.3
+     - 8.5
+   * - bias_startup (the bias and one op amp, default solver)
+     - 4.2
+     - 128.1
+     - 2.2
+     - 117.7
 
-The channel's sign-off is projected from these ratios and from the times of the channel's own
-benches on its schematic in ``signoff run signoff/channel.toml``, one run at one corner each: ac 18 s,
-dc 25 s, noise 8 s, settle 28 s, startup 18 s and stress 2 s. The extracted channel holds two op amps,
-two transconductors, the bias, the gain network and the input protection, so its extracted netlist is
-taken to grow over its schematic as the op amp's does. The noise bench is scaled by the noise ratio,
-every other bench by 30. This is a projection and not a measurement, made before the transconductor,
-the input protection and the gain network were drawn.
+The two pairs of opamp_step times come from two such runs on different cores of a shared machine. The
+extracted step thus runs 12 to 16 times as long as on its schematic, against the run-cost step's goal
+of at most ten times, which is not met. Timed as ngspice alone on one core, from the same decks, the
+schematic took 2.1 s and the extraction 33.6 s.
 
-.. list-table:: Projected sign-off of the extracted channel
+Three changes brought the extracted step from 71.7 s to about 37 s:
+
+- The step and noise benches include build/nodeset/lc_opamp.spice, which ``make`` writes from
+  benches/nodeset/opamp.sp, the schematic's operating point of the step bench's pair and the noise
+  bench's follower at tt. Without it each of the step bench's six operating points needed gmin
+  stepping. A scratch deck of the operating point alone, run with ngspice on the extracted pair, took
+  11.0 s with gmin stepping and 6.6 s from the node set, parsing included.
+- The step bench's loop-gain sweeps take 25 points a decade instead of 50. At the five corners on the
+  schematic this moved the phase margins by at most 0.03° and the crossover frequencies by at most
+  0.07 %, and left the settling unchanged.
+- The rings draw single contact cuts at most 0.6 µm apart in place of continuous bands, which
+  shrinks the reduced supply networks (the primitives reference, Guard rings).
+
+.. list-table:: Extracted resistors and nodes (``signoff extract signoff/channel.toml``)
    :header-rows: 1
 
-   * - Part
-     - Runs
-     - CPU time (s)
-   * - ac, dc, noise, settle, startup and stress at five corners
-     - 30
-     - 13970
-   * - ac over 30 mismatch samples at tt
-     - 30
-     - 16200
-   * - faults: compensation_cap_dropped (settle at five corners) and degeneration_halved (ac at five
-       corners), with their extractions
-     - 10
-     - 7000
-   * - total, on two cores
-     - 70
-     - 37170, about 18600 s (5.2 hours) of wall time
+   * - Cell
+     - Resistors, earlier
+     - Resistors, now
+     - VSS resistors and nodes, earlier
+     - VSS resistors and nodes, now
+     - AVDD resistors and nodes, earlier
+     - AVDD resistors and nodes, now
+   * - lc_opamp
+     - 10,646
+     - 8,517
+     - 8,046 on 286
+     - 5,873 on 252
+     - 1,831 on 225
+     - 1,875 on 223
+   * - lc_bias
+     - 2,489
+     - 2,145
+     - 2,126 on 119
+     - 1,838 on 120
+     - 231 on 31
+     - 175 on 27
 
-The channel's sign-off would take about nine times the 35 minutes that the plan gives it on two
-cores. Most of the time goes into extracted transients and operating points. The rings' contacts
-give most of the resistors: with the op amp's rings left out, its extraction gives 4343 resistors in
-place of 19126, in a scratch extraction of the second drawing. Extraction with capacitance alone ran
-the step bench in 15 s in place of 107 s, in scratch runs of the second drawing. The channel's step
-must shorten its benches, share their runs and extract fewer nodes, without easing any row.
+The supply networks still carry most of the time. Scratch runs of the step deck with ngspice alone,
+from the node set and with 50 points a decade, on copies of the extracted netlist, took 36.8 s as
+extracted, 12.1 s with VSS's resistors shorted and 29.3 s with AVDD's shorted. With both shorted, on
+the earlier drawing's netlist, the run took 9.3 s. signoff reduces each net to the nodes that
+devices and capacitors touch, and Magic's resistance extraction ties the body of every n-channel
+device to the tap ring's upper sides at the device's x position, often to two rings. Each body thus
+reaches a ring, whose tap, local interconnect and metal1 run in parallel with a rung at every cut, and
+the reduction of such a ladder leaves every pair of bodies joined: 72 of the 252 VSS nodes are bodies,
+each with about 45 resistors, and 99 are inner nodes of the wiring, each with about 77. In scratch
+extractions, which the ring check refuses, single cuts with the chains broken at the corners gave 2,996
+VSS resistors and 32.0 s for the step, and contacts in runs of 1 µm every 5 µm gave 1,637 and 22.9 s.
+The closed loop of each ring thus sets much of the mesh, and the ring check needs it. What remains is
+the number of n-channel devices whose bodies reach the rings: 73 in lc_opamp, 15 of them dummies. The
+second design of the op amp counts them with its sizes.
 
 Split compensation and the dropped-capacitor fault
 ==================================================

@@ -28,9 +28,15 @@ stubs from the bars. Dummy units are covered whole in metal1 and tied to the rin
 
 Every cell is enclosed by one closed ring of tap, contacts, local interconnect and metal1. A p+ tap
 ring ties the substrate, and an n-well tap ring ties an n-well that covers its whole interior. The
-ring is the cell's only tap, so every diffusion inside must lie less than 15 µm from the centre
-line of the ring's licons (LU.2, LU.3), which is the middle of the 0.6 µm tap band. The ring
-drawing measures this for every transistor and refuses fingers that reach farther.
+contacts run along the middle of the 0.6 µm tap band as single licon and mcon cuts at most 0.6 µm
+apart, with a cut at each corner. A ring whose shorter side is under 1.27 µm inside keeps a
+continuous band of cuts at Magic's pitch. Single cuts keep the extracted supply networks small,
+because extraction makes every cut a node between tap, local interconnect and metal1.
+
+The ring is the cell's only tap, so every diffusion inside must lie less than 15 µm from the nearest
+of the ring's licons (LU.2, LU.3). The ring drawing takes this distance as the hypotenuse of the
+distance to the middle of the tap band and half the cut pitch, measures it for every transistor and
+refuses fingers that reach farther.
 
 Degenerated pair
 ================

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from .gain import GAINS, SIDES, GainSizes, check as check_schematic, taps
 from .magic import CONTACT_MARGIN, VIAS, Box, Cell, LayoutError, bounding, device, generator_params, nm, snap, um
 from .res_array import SEGMENT_GAP, end_contact
-from .rings import LATCHUP_REACH, RING_CLEARANCE, TAP_BAND, band, draw_ring
+from .rings import LATCHUP_REACH, RING_CLEARANCE, TAP_BAND, band, draw_ring, tap_distance
 from .route import JUMPER, TRACK, TRACK_PITCH
 from .shifter import THICK, shifter_block
 
@@ -78,7 +78,7 @@ def check(sizes):
                           f"on each stripe, not {switch.w} um")
     reach = switch_reach(switch)
     if reach >= LATCHUP_REACH:
-        raise LayoutError(f"the gain switches' diffusion would lie {um(reach)} um from their ring's taps, and LU.2 "
+        raise LayoutError(f"the gain switches' diffusion would lie {reach / 1000:g} um from their ring's taps, and LU.2 "
                           f"and LU.3 need less than {um(LATCHUP_REACH)} um; shorter or narrower switches are needed")
     for name in ("inverter_n", "inverter_p", "pulldown", "load"):
         size = getattr(sizes.shifter, name)
@@ -95,7 +95,7 @@ def switch_reach(switch):
     below = SWITCH_DIFFUSION_Y - SWITCH_GATE_Y + GATE_STUB + PAD_VIA1 // 2 + RING_CLEARANCE
     above = SWITCH_MARGIN_Y - SWITCH_DIFFUSION_Y + RING_CLEARANCE
     along = (below + nm(switch.w) + above) // 2
-    return min(across, along) + TAP_BAND // 2
+    return tap_distance(min(across, along) + TAP_BAND // 2)
 
 
 class Side:

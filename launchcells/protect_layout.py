@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from .magic import Box, Cell, LayoutError, generator_params, nm, um
 from .opamp import THIN
 from .protect import INPUTS, ProtectSizes
-from .rings import LATCHUP_REACH, RING_CLEARANCE, TAP_BAND, draw_ring
+from .rings import LATCHUP_REACH, RING_CLEARANCE, TAP_BAND, draw_ring, tap_distance
 from .shifter import THICK, stripes_and_nets
 
 # Magic writes the thick-oxide marker (HVI) 0.185 um around thick-oxide diffusion, and the kit keeps thin
@@ -64,7 +64,7 @@ def pass_reach(sizes):
     rows = stack(width + 2 * ROW_MARGIN, bleeder + 2 * ROW_MARGIN)
     low = rows.pass_y + ROW_MARGIN
     middle = min(max(rows.top / 2, low), low + width)
-    return min(middle, rows.top - middle) + TAP_BAND // 2
+    return tap_distance(min(middle, rows.top - middle) + TAP_BAND // 2)
 
 
 def check(sizes):

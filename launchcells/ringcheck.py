@@ -15,8 +15,10 @@ METAL1 = (68, 20)
 RPM = (86, 20)
 CAPM = (89, 44)
 
-# Magic spaces the cuts of a ring 0.17 um (licon) and 0.19 um (mcon) apart along a side, and up to 0.436 um
-# at a corner in every ring size tried; a cut left out of a side opens a gap of at least 0.51 um.
+# A ring's cuts are single cuts at most 0.6 um apart, with gaps of up to 0.43 um, or on a small ring a run that
+# Magic spaces 0.17 um (licon) and 0.19 um (mcon) apart, with up to 0.436 um at a corner. A cut left out of a side
+# opens a gap of at least 0.51 um. A corner cut left out is not caught, because its neighbours lie 0.53 um apart
+# diagonally and the check grows cuts as squares.
 MAX_CUT_GAP_UM = 0.5
 
 GDS_HEADER = b"\x00\x06\x00\x02"

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 from .magic import Box, Cell, LayoutError, device, nm, um
@@ -9,14 +10,27 @@ WELL_OVERLAP = 200
 # nwell overlap of a thick-oxide n-tap, 0.33 um (diff/tap.19)
 WELL_OVERLAP_THICK = 400
 RING_CLEARANCE = 1000
+# contacts: single cuts at most CUT_PITCH apart, inside the ring check's 0.5 um gap, on a ring whose shorter
+# side spans at least CHAIN_LEAST between its corner cuts, so that every step is at least 0.465 um and a cut
+# left out of a side opens a gap the check catches; a smaller ring keeps a continuous band. Extraction makes
+# every cut a rung between tap, local interconnect and metal1, and with continuous bands at Magic's 0.34 um
+# pitch the op amp's reduced VSS network held 8,046 resistors, against 5,873 with single cuts.
+CUT = 170
+CUT_PITCH = 600
+CHAIN_LEAST = 2000
 # the hole inside a ring: tap spacing across it (difftap.3) and the area of a metal1 hole (m1.7)
 HOLE_LEAST = 270
 HOLE_AREA_LEAST = 0.14
 
 
 # LU.2, LU.3: the ring is a cell's only tap, so every diffusion inside must lie nearer than this to the
-# centre line of the ring's licons, which is the middle of the tap band
+# nearest of the ring's licons, which lie along the middle of the tap band at most CUT_PITCH apart
 LATCHUP_REACH = 15000
+
+
+def tap_distance(perpendicular):
+    """The distance in nm to the nearest cut of a point perpendicular nm from the middle line of the tap band."""
+    return math.hypot(perpendicular, CUT_PITCH // 2)
 
 
 def reach(inner, box):
@@ -44,7 +58,7 @@ def check_latchup(cell, inner, kind):
         judged.add(instance.name)
         if any(drawn == kind and instance.name in earlier for drawn, _nearer, earlier in cell.rings):
             continue
-        distance = reach(inner, diffusion) + TAP_BAND // 2
+        distance = tap_distance(reach(inner, diffusion) + TAP_BAND // 2)
         if distance >= LATCHUP_REACH:
             raise LayoutError(f"{cell.name}: diffusion of {instance.name} lies {distance / 1000:g} um from the "
                               f"ring's tap contacts, and LU.2 and LU.3 need less than {um(LATCHUP_REACH)} um; "
@@ -69,6 +83,33 @@ def band(inner, near, far):
             Box(b.x1, a.y1, a.x1, a.y2), Box(a.x2, a.y1, b.x2, a.y2)]
 
 
+def spread(first, last):
+    """Centres of cuts from first to last, both included, at most CUT_PITCH apart."""
+    if last <= first:
+        raise LayoutError(f"a chain of cuts from {first} to {last} nm has no length")
+    count = -(-(last - first) // CUT_PITCH)
+    return [first + round((last - first) * index / count / 5) * 5 for index in range(count + 1)]
+
+
+def chain(inner):
+    """The ring's contact areas: single cuts where both sides are long, else a continuous band.
+
+    The top and bottom sides hold the corners' cuts, and the left and right sides the cuts between them.
+    """
+    sides = band(inner, CONTACT_INSET, TAP_BAND - CONTACT_INSET)
+    outer = inner.grown(TAP_BAND - CONTACT_INSET)
+    if min(outer.width, outer.height) - CUT < CHAIN_LEAST:
+        return sides
+    half = CUT // 2
+    areas = []
+    for side in sides[:2]:
+        areas += [Box(x - half, side.y1, x + half, side.y2) for x in spread(side.x1 + half, side.x2 - half)]
+    for side in sides[2:]:
+        first, last = sides[0].cy, sides[1].cy
+        areas += [Box(side.x1, y - half, side.x2, y + half) for y in spread(first, last)[1:-1]]
+    return areas
+
+
 def draw_ring(cell, inner, kind, thick=False):
     """A closed tap ring of tap, contacts, local interconnect and metal1 just outside inner; its metal1 sides."""
     if kind not in ("p", "n"):
@@ -81,9 +122,9 @@ def draw_ring(cell, inner, kind, thick=False):
     for side in sides:
         for layer in (tap, "li", "m1"):
             cell.paint(layer, side)
-    for side in band(inner, CONTACT_INSET, TAP_BAND - CONTACT_INSET):
-        cell.paint(contact, side)
-        cell.paint("mcon", side)
+    for area in chain(inner):
+        cell.paint(contact, area)
+        cell.paint("mcon", area)
     if kind == "n":
         cell.paint("nwell", inner.grown(TAP_BAND + (WELL_OVERLAP_THICK if thick else WELL_OVERLAP)))
     return sides

@@ -92,6 +92,9 @@ def first_order_settling(tau, ramp):
 
 
 def run_ideal_step(tmp_path, changes=None):
+    # KLU stops with "out of memory" in the AC runs of the stand-in's behavioural sources once the node set
+    # starts its operating point, so the stand-in runs without it
+    changes = {".options klu\n": "", **(changes or {})}
     return run_bench(tmp_path, "opamp_step.sp", IDEAL_OPAMP, changes, "settling_ns")
 
 

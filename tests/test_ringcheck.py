@@ -298,17 +298,63 @@ def test_module_exits_non_zero_on_an_open_ring(tmp_path):
 
 # rings drawn by Magic
 
-def test_widest_corner_that_magic_draws_passes(tmp_path, capsys, monkeypatch):
-    # of the ring sizes tried, this one leaves the mcon cuts at a corner furthest apart, 0.436 um
+def magic_ring(tmp_path, width, height):
     gds = tmp_path / "lc_ring_p.gds"
-    result = run_magic(ring_layout("p", RingSizes(6.555, 4.925)).tcl(str(gds)), tmp_path, tmp_path / "magic.log")
+    result = run_magic(ring_layout("p", RingSizes(width, height)).tcl(str(gds)), tmp_path, tmp_path / "magic.log")
     assert result.returncode == 0 and gds.is_file()
+    return gds
+
+
+# The top and bottom sides of a ring 4.67 um wide hold single cuts exactly 0.6 um apart, with gaps of
+# 0.43 um. A ring too narrow for single cuts keeps Magic's runs, and of a sweep of small rings the one of
+# 0.965 by 6.555 um leaves its mcon cuts furthest apart at a corner, 0.435 um.
+@pytest.mark.parametrize("width, height, tighter, name", [(4.67, 4.925, 0.42, "licon"), (0.965, 6.555, 0.43, "mcon")],
+                         ids=["single cuts", "continuous band"])
+def test_widest_gap_that_a_ring_draws_passes(tmp_path, capsys, monkeypatch, width, height, tighter, name):
+    gds = magic_ring(tmp_path, width, height)
     assert run(capsys, gds)[0] == 0
 
-    monkeypatch.setattr(ringcheck, "MAX_CUT_GAP_UM", 0.43)
+    monkeypatch.setattr(ringcheck, "MAX_CUT_GAP_UM", tighter)
     status, out = run(capsys, gds)
     assert status == 1
-    assert "lc_ring_p: open ring: mcon chain broken at" in out
+    assert f"lc_ring_p: open ring: {name} chain broken at" in out
+
+
+@pytest.mark.parametrize("layer, name", [(LICON, "licon"), (MCON, "mcon")])
+def test_single_cut_left_out_of_a_side_is_caught(tmp_path, capsys, layer, name):
+    gds = magic_ring(tmp_path, 10, 10)
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    index = layout.find_layer(*layer)
+    # the left side's cut nearest the middle of its height
+    cuts = [shape for shape in top.shapes(index).each() if shape.box.right < 0]
+    middle = min(cuts, key=lambda shape: abs(shape.box.center().y - 5000 / layout.dbu / 1000))
+    top.shapes(index).erase(middle)
+    layout.write(str(gds))
+
+    status, out = run(capsys, gds)
+    assert status == 1
+    assert f"lc_ring_p: open ring: {name} chain broken at" in out
+
+
+# A corner cut left out leaves its neighbours 0.53 um apart diagonally, which the check, growing cuts as
+# squares, still joins. This is a listed miss (launchcells:miss:ring_corner_cut_left_out in signoff/pending).
+@pytest.mark.xfail(strict=True, reason="a corner cut left out is not caught")
+def test_corner_cut_left_out_is_caught(tmp_path, capsys):
+    gds = magic_ring(tmp_path, 10, 10)
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    for layer in (LICON, MCON):
+        index = layout.find_layer(*layer)
+        corner = min(top.shapes(index).each(), key=lambda shape: shape.box.left + shape.box.bottom)
+        top.shapes(index).erase(corner)
+    layout.write(str(gds))
+
+    status, out = run(capsys, gds)
+    assert status == 1
+    assert "chain broken at" in out
 
 
 # built cells

@@ -152,7 +152,7 @@ def test_sink_sizes_past_the_limits_are_refused(sizes, message):
 def test_sink_refuses_a_shifter_taller_than_the_default(cache):
     sink_layout(SinkSizes(shifter=FINGERS), cache)
 
-    with pytest.raises(LayoutError, match="diffusion of nD1 lies 15.04 um from the ring's tap contacts"):
+    with pytest.raises(LayoutError, match="diffusion of nD1 lies 15.043 um from the ring's tap contacts"):
         sink_layout(SinkSizes(shifter=ShifterSizes(pulldown=Size(6.5, 0.5))), cache)
 
 

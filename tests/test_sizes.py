@@ -10,7 +10,8 @@ from launchcells.mirror import MirrorSizes, mirror_layout, mirror_schematic
 from launchcells.pair import PairSizes, pair_layout, pair_schematic
 from launchcells.res_array import ResArraySizes, res_array_layout, res_array_schematic
 from launchcells.opamp import Size
-from launchcells.rings import RingSizes, check_hole, reach, ring_layout, ring_schematic
+from launchcells.rings import (CUT, CUT_PITCH, RingSizes, chain, check_hole, reach, ring_layout, ring_schematic, spread,
+                              tap_distance)
 from launchcells.shifter import ShifterSizes, shifter_layout, shifter_schematic
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -274,7 +275,7 @@ def test_shifter_fingers_past_the_taps_reach_are_refused(cache, inside, past, de
     agree(*both(shifter_layout, shifter_schematic, inside, cache))
     shifter_schematic(past)
 
-    with pytest.raises(LayoutError, match=f"diffusion of {device} lies 15 um from the ring's tap contacts"):
+    with pytest.raises(LayoutError, match=f"diffusion of {device} lies 15.003 um from the ring's tap contacts"):
         shifter_layout(past, cache)
 
 
@@ -288,6 +289,37 @@ def test_shifter_fingers_past_the_taps_reach_are_refused(cache, inside, past, de
 ])
 def test_reach_is_the_farthest_point_from_the_nearest_side(box, expected):
     assert reach(Box(0, 0, 10000, 10000), box) == expected
+
+
+@pytest.mark.parametrize("span", [1805, 2405, 2400, 600, 5])
+def test_cuts_spread_at_most_a_pitch_apart(span):
+    centres = spread(1000, 1000 + span)
+    steps = [b - a for a, b in zip(centres, centres[1:])]
+    assert centres[0] == 1000 and centres[-1] == 1000 + span
+    assert max(steps) <= CUT_PITCH
+    assert all(centre % 5 == 0 for centre in centres)
+
+
+@pytest.mark.parametrize("first, last", [(1000, 1000), (1000, 995)])
+def test_cuts_over_no_length_are_refused(first, last):
+    with pytest.raises(LayoutError, match="has no length"):
+        spread(first, last)
+
+
+@pytest.mark.parametrize("width, height, single", [(1270, 1270, True), (1265, 1270, False), (1270, 1265, False),
+                                                   (10000, 1265, False), (1265, 10000, False)])
+def test_single_cuts_need_both_sides_long(width, height, single):
+    areas = chain(Box(0, 0, width, height))
+    if single:
+        assert all(min(area.width, area.height) == CUT for area in areas)
+        assert len(areas) > 4
+    else:
+        assert len(areas) == 4 and all(max(area.width, area.height) > CUT for area in areas)
+
+
+def test_latchup_distance_counts_the_half_pitch_to_the_nearest_cut():
+    assert tap_distance(14996) < 15000 <= tap_distance(14997)
+    assert tap_distance(0) == CUT_PITCH // 2
 
 
 def test_thick_oxide_pair_is_refused(cache):

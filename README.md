@@ -44,7 +44,7 @@ A configuration is signed off only where the last line of `signoff run signoff/N
     make
     make test
 
-`make` builds every layout into build/gds and every netlist into netlists, and writes build/nodeset/lc_channel.spice, the starting point of the channel benches' operating points, from an operating point of the channel's schematic. `make test` runs the unit tests, the own checks and `signoff run` on each configuration in signoff/, whole, and fails when any of them fails. .ci/run installs what is missing, runs both commands with the time of each step and prints signoff/pending.
+`make` builds every layout into build/gds and every netlist into netlists, and writes build/nodeset/lc_channel.spice and build/nodeset/lc_opamp.spice, the starting points of the operating points of the channel's and the op amp's benches, from operating points of their schematics. `make test` runs the unit tests, the own checks and `signoff run` on each configuration in signoff/, whole, and fails when any of them fails. .ci/run installs what is missing, runs both commands with the time of each step and prints signoff/pending.
 
 The own checks can also be run alone:
 
