@@ -27,6 +27,7 @@ Cn outn 0 6p
 * in a scratch run at tt the default tolerance moved the settled reference current by 0.3 %, a third of
 * its 1 % band
 .option reltol=1e-5
+.options klu
 
 .control
 set noaskquit

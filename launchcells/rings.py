@@ -104,9 +104,9 @@ def chain(inner):
     areas = []
     for side in sides[:2]:
         areas += [Box(x - half, side.y1, x + half, side.y2) for x in spread(side.x1 + half, side.x2 - half)]
+    between = spread(sides[0].cy, sides[1].cy)[1:-1]
     for side in sides[2:]:
-        first, last = sides[0].cy, sides[1].cy
-        areas += [Box(side.x1, y - half, side.x2, y + half) for y in spread(first, last)[1:-1]]
+        areas += [Box(side.x1, y - half, side.x2, y + half) for y in between]
     return areas
 
 

@@ -339,7 +339,7 @@ def test_single_cut_left_out_of_a_side_is_caught(tmp_path, capsys, layer, name):
 
 
 # A corner cut left out leaves its neighbours 0.53 um apart diagonally, which the check, growing cuts as
-# squares, still joins. This is a listed miss (launchcells:miss:ring_corner_cut_left_out in signoff/pending).
+# squares, still joins. This is a listed miss, N3 of the design review.
 @pytest.mark.xfail(strict=True, reason="a corner cut left out is not caught")
 def test_corner_cut_left_out_is_caught(tmp_path, capsys):
     gds = magic_ring(tmp_path, 10, 10)
