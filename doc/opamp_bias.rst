@@ -766,7 +766,7 @@ Three changes brought the extracted step from 71.7 s to about 37 s:
   schematic this moved the phase margins by at most 0.03° and the crossover frequencies by at most
   0.07 %, and left the settling unchanged.
 - The rings draw single contact cuts at most 0.6 µm apart in place of continuous bands, which
-  shrinks the reduced supply networks (the primitives reference, Guard rings).
+  shrinks the reduced supply networks (the primitives reference, Layout scheme).
 
 .. list-table:: Extracted resistors and nodes (``signoff extract signoff/channel.toml``)
    :header-rows: 1
