@@ -808,6 +808,199 @@ The closed loop of each ring thus sets much of the mesh, and the ring check need
 the number of n-channel devices whose bodies reach the rings: 73 in lc_opamp, 15 of them dummies. The
 second design of the op amp counts them with its sizes.
 
+Second design: first sizing study
+=================================
+
+The second design must keep the tail at or under 80 % of each top source, every signal-path device at
+least 50 mV out of triode at every corner and input level, the op-amp step fast enough to settle within
+10 ns once extracted with phase margins of at least 60°, and every row of the channel met. A first
+study tried three sets of sizes on the schematic only. Each ran at the five corners with ``signoff sim
+signoff/channel.toml BENCH --schematic --samples 0`` in a scratch clone, beside scratch benches that
+print each device's V_DS and V_DSAT, which are not kept. None is adopted, and lc_opamp keeps its first
+sizes.
+
+.. list-table:: Sizes changed from the first design (W µm, L µm, fingers)
+   :header-rows: 1
+
+   * - Attempt
+     - Changes
+   * - 1
+     - tail 8/0.5/12 with bias_n 4/0.5, source 5/0.35/20 with bias_p 2.5/0.35, pcascode 5/0.15/20,
+       ncascode 4/0.25/10, sink 4/0.5/14, bias_pcascode 0.8/0.25, bias_ncascode 0.5/1.5, float_p
+       2/0.35/10 and float_n 1/0.25/10, out_p 7/0.35/10 with replica_out_p 2.06/0.35
+   * - 2
+     - as 1, with tail 8/0.5/10, bias_p 2.4, bias_pcascode 0.7, float_n 3/0.25/10 with replica_float_n
+       3/0.25, out_p 6/0.35/10 with replica_out_p 1.54 and replica_out_n 0.77, and cc2 22 µm
+   * - 3
+     - as 2, with tail 7.4/0.5/12, bias_p 2.2, bias_pcascode 0.6, float_n 1/0.5/10 with replica_float_n
+       1/0.5, and cc2 22.5 µm
+
+The top sources of attempt 1 reach the models' 100 µm width at L = 0.35 µm to carry 1.25 times the
+tail, and the branch devices scale with them. Attempts 2 and 3 lower the tail for margin on the ratio
+and the phase margin.
+
+.. list-table:: Currents over the five corners (µA, the ratio at tt, ss_hot, ff_cold, sf and fs)
+   :header-rows: 1
+
+   * - Design
+     - Tail
+     - Top source
+     - Tail over source
+     - Branch
+     - Op amp's supply
+     - Channel's supply (mA)
+   * - first
+     - 232 to 240
+     - 161 to 173
+     - 1.42, 1.39, 1.45, 1.35, 1.47
+     - 43 to 56
+     - 664 to 775
+     - 3.79 to 4.05
+   * - 1
+     - 231 to 243
+     - 258 to 323
+     - 0.80, 0.74, 0.92, 0.74, 0.87
+     - 140 to 205
+     - 901 to 981
+     - 4.29 to 4.44
+   * - 2
+     - 193 to 204
+     - 269 to 337
+     - 0.64, 0.59, 0.74, 0.59, 0.70
+     - 171 to 238
+     - 960 to 1,069
+     - 4.39 to 4.57
+   * - 3
+     - 214 to 225
+     - 292 to 366
+     - 0.65, 0.60, 0.75, 0.60, 0.71
+     - 183 to 256
+     - 939 to 1,017
+     - 4.37 to 4.49
+
+At L = 0.35 µm the top sources' output conductance spreads their current by ±11 % over the corners,
+which breaks attempt 1's ratio at ff_cold and fs.
+
+.. list-table:: Least saturation margin at rest (mV and device), VIN = VOFF at 0.3, 0.4 and 0.5 V, settings 3 to 5
+   :header-rows: 1
+
+   * - Design
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf
+     - fs
+   * - first
+     - 47, M8
+     - 17, M8
+     - 61, M9
+     - 51, M10
+     - −45, M8
+   * - 1
+     - 92, M6
+     - 77, M6
+     - 101, M6
+     - 98, M6
+     - 33, M8
+   * - 2
+     - 104, M6
+     - 86, M6
+     - 117, M6
+     - 111, M5
+     - 56, M8
+   * - 3
+     - 100, M8
+     - 72, M8
+     - 123, M9
+     - 123, M5
+     - 0, M8
+
+With VIN 50 mV from VOFF at setting 5, the class-AB control devices MABN and MABP of every design,
+the first included, leave saturation, by up to 123, 178 and 212 mV in attempts 1 to 3. Through the
+settle bench's largest step at setting 5, M1, M2, M5 and M6 stay in saturation in all three attempts
+and M7 keeps at least 29 µA, where in the first design M7's current falls to about zero at every
+corner. M8 leaves saturation on the edge in every attempt.
+
+.. list-table:: opamp_step: settling_ns, pm_dm and pm_cm (degrees) at each corner
+   :header-rows: 1
+
+   * - Design
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf
+     - fs
+   * - first
+     - 8.58, 71.3, 66.0
+     - 9.82, 73.4, 70.4
+     - 6.91, 65.3, 55.5
+     - 7.55, 71.1, 64.0
+     - 9.79, 72.7, 72.1
+   * - 1
+     - 6.83, 69.5, 62.5
+     - 11.21, 70.2, 62.7
+     - 5.59, 65.9, 57.6
+     - 6.60, 69.0, 60.2
+     - 9.43, 69.0, 63.0
+   * - 2
+     - 10.92, 74.0, 65.5
+     - 13.02, 71.8, 63.9
+     - 8.56, 73.3, 64.2
+     - 10.08, 71.0, 61.4
+     - 9.09, 80.3, 71.0
+   * - 3
+     - 8.37, 71.6, 64.6
+     - 10.24, 71.9, 64.6
+     - 6.51, 69.9, 62.3
+     - 8.84, 71.0, 62.4
+     - 10.96, 72.8, 67.8
+
+.. list-table:: Channel settle bench on the schematic: settling_ns at settings 3, 4 and 5
+   :header-rows: 1
+
+   * - Design
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf
+     - fs
+   * - 1
+     - 12.6, 12.8, 14.3
+     - 16.3, 15.7, 16.7
+     - 10.4, 10.4, 11.4
+     - 12.5, 12.6, 14.4
+     - 12.7, 13.0, 14.4
+   * - 2
+     - 9.4, 12.4, 18.5
+     - 16.1, 18.7, 22.6
+     - 8.8, 9.6, 14.0
+     - 14.1, 15.9, 18.2
+     - 12.8, 11.7, 18.1
+   * - 3
+     - 12.9, 13.9, 16.3
+     - 16.3, 16.8, 20.3
+     - 10.4, 11.2, 12.6
+     - 13.0, 14.3, 16.9
+     - 13.4, 14.4, 16.3
+
+Attempt 1 meets every row of the channel at every corner on the schematic, with the psrr bench run at
+the nominal sample alone and not over the 30 mismatch samples. Its gain lies 3.77 to 4.03
+at setting 4, its noise 74 to 104 µV, its linearity at most 0.58 %, its recovery at most 0.99 µs and
+gate_v at most 1.08 V. Its power-down current at fs rises from 3.2 µA to 5.85 µA, and the hand
+analysis of gain agrees within 3.66 %. It misses the tail ratio at ff_cold and fs, M8's 50 mV at fs,
+60° of common-mode margin at ff_cold, and a schematic step fast enough for 10 ns once extracted. With
+Xcc2 removed it settles at tt in 40.0, 22.9 and 12.5 ns at settings 3, 4 and 5, so the planted fault
+still fails the row, but setting 5 now settles. Attempts 2 and 3 meet the ratio and the phase margins
+but fail the channel's 20 ns at ss_hot.
+
+For scale, an ideal op amp with a gain of 10⁴ and a pole at 300 kHz, in a scratch copy of the step
+bench, settles in 8.21, 10.76, 6.07, 8.21 and 8.21 ns at the five corners, set by R_F·C_F. A scratch
+run of attempt 2 with 100 pF on every bias node settled in 6.7, 10.3, 6.3, 7.6 and 8.6 ns against 10.9,
+13.0, 8.6, 10.1 and 9.1 ns, so the bias nodes vfp, vfn and vbpc, which run at 10 µA, slow the larger
+devices that they drive. Their currents cannot be raised through the present sizes alone, because the
+mirrors share their sizes. At fs the low-threshold output device's V_SG of 0.40 to 0.45 V must hold the
+saturation voltages of both M6 and M8.
+
 Split compensation and the dropped-capacitor fault
 ==================================================
 
