@@ -1001,6 +1001,76 @@ devices that they drive. Their currents cannot be raised through the present siz
 mirrors share their sizes. At fs the low-threshold output device's V_SG of 0.40 to 0.45 V must hold the
 saturation voltages of both M6 and M8.
 
+Attempt 1 was also drawn by launchcells/opamp_layout.py from its sizes, in a scratch clone, and passed
+drc, lvs and pex in ``signoff run signoff/channel.toml --only drc,lvs,pex`` with 259 MOS gates. Its
+extraction holds 13,916 resistors, 9,359 of them on VSS among 379 nodes, against 5,873 on 252 for the
+first design, so the larger devices enlarge the supply mesh that the run-cost step shrank. Its opamp_step
+ran 80.0 s extracted against 2.8 s on its schematic, one after the other on one core at tt.
+
+.. list-table:: Attempt 1 extracted: opamp_step (``signoff sim signoff/channel.toml opamp_step --samples 0``)
+   :header-rows: 1
+
+   * - Corner
+     - settling_ns
+     - pm_dm
+     - pm_cm
+   * - tt
+     - 10.54
+     - 66.2
+     - 56.0
+   * - ss_hot
+     - 12.63
+     - 67.0
+     - 56.8
+   * - ff_cold
+     - 8.72
+     - 63.3
+     - 50.9
+   * - sf
+     - 10.67
+     - 65.1
+     - 53.5
+   * - fs
+     - 10.29
+     - 66.5
+     - 56.3
+
+Extracted, attempt 1 settles in 8.7 to 12.6 ns, against 15.5 to 18.7 ns for the first design, but above
+the 10 ns budget at four corners and with 50.9 to 56.8° of common-mode margin against 60°. With the
+other drawn stages in the mixed netlist (``make mixed`` and ``signoff sim build/mixed/channel.toml settle
+--schematic --samples 0`` in the scratch clone), the channel settled as below. The rising edge is the
+slower everywhere, and at ff_cold it does not settle within its window at any setting, as with the first
+design, while the falling edge settles in 12.4 to 14.8 ns there. The five corners ran at once, one
+core each, and the run at sf reached signoff's 30-minute limit before setting 5.
+
+.. list-table:: Attempt 1 in the mixed netlist: settling_ns at settings 3, 4 and 5 (the first design's in brackets)
+   :header-rows: 1
+
+   * - Corner
+     - Setting 3
+     - Setting 4
+     - Setting 5
+   * - tt
+     - 22.0 (27.8)
+     - 18.4 (30.8)
+     - 28.9 (33.6)
+   * - ss_hot
+     - 22.9 (21.0)
+     - 22.6 (25.7)
+     - 24.6 (35.8)
+   * - ff_cold
+     - 40 (40)
+     - 40 (40)
+     - 40 (40)
+   * - sf
+     - 19.7 (17.2)
+     - 18.4 (27.4)
+     - none (31.2)
+   * - fs
+     - 28.8 (34.5)
+     - 31.3 (36.0)
+     - 33.1 (37.3)
+
 Split compensation and the dropped-capacitor fault
 ==================================================
 
