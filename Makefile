@@ -70,8 +70,9 @@ build/gds/%.gds: build/tcl/%.tcl
 netlists/%.spice: $(COMMON) $$(SOURCES_$$*)
 	$(PYTHON) -m launchcells netlist $* $@
 
-# node sets from the channel schematic's operating point at VIN = VOFF, which the channel's benches include so that
-# the operating points of the drawn stages' extractions converge without gmin stepping
+# node sets from the schematics' operating points (the channel at VIN = VOFF, the op amp in its step and noise
+# benches), which the benches include so that the operating points of the drawn stages' extractions converge
+# without gmin stepping
 NODESET_lc_channel = benches/nodeset/channel.sp netlists/lc_channel.spice
 NODESET_lc_opamp = benches/nodeset/opamp.sp netlists/lc_opamp.spice
 

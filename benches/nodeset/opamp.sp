@@ -2,6 +2,9 @@ op amp operating point at tt, in the step bench's transresistance pair and the n
 .lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include @ROOT@/netlists/lc_opamp.spice
 
+* The step and noise benches share this node set. Each includes the other's nodes too, which ngspice skips
+* with a warning.
+
 * the step bench's pair at the pulses' initial currents
 Ia 0 na dc -55u
 Ib 0 nb dc 55u
