@@ -808,6 +808,21 @@ The closed loop of each ring thus sets much of the mesh, and the ring check need
 the number of n-channel devices whose bodies reach the rings: 73 in lc_opamp, 15 of them dummies. The
 second design of the op amp counts them with its sizes.
 
+A later set of scratch runs split the extracted step's time by analysis, with ngspice's resource
+report after each analysis of signoff's deck at tt, alone on one core. The deck took 27.6 s against
+0.94 s for the schematic's. The operating point took 0.2 s, the transient 15.4 s and each of the four
+loop-gain sweeps 2.2 to 2.7 s. The transient took 493 time points and 1,480 iterations, against 602
+and 1,673 on the schematic, so each iteration cost 10 ms against 0.2 ms: 7.2 s went to loading the
+matrix and 6.2 s to factoring it. With VSS and AVDD each merged into one node the deck took 6.9 s,
+and with VSS alone merged 11.9 s. The reduced VSS network holds many weak links: half of its 5,873
+resistors exceed 585 kΩ and a quarter exceed 26 MΩ. Dropping the 2,953 resistors above 1 MΩ took the
+deck to 23.4 s, and dropping the 4,176 above 100 kΩ to 19.8 s, with the settling and both margins
+unchanged within 0.001 ns and 0.001°. Those links are part of signoff's extraction and stay. A
+transient maximum step of 1 ns in place of 0.2 ns took the transient from 493 to 249 time points
+and moved the settling by 0.14 ns, more than the 0.1 ns allowed, so the step stays at 0.2 ns. The
+ratio of ten is therefore not reached by the bench or the solver. It rests on the number of device
+terminals on the supply nets, which the second design must keep at or under the first's.
+
 Second design: first sizing study
 =================================
 
