@@ -50,7 +50,7 @@ SOURCES_lc_channel_pair = $(SOURCES_lc_channel)
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: $(CELLS) $(SCHEMATICS) build/nodeset/lc_channel.spice build/nodeset/lc_opamp.spice
+all: $(CELLS) $(SCHEMATICS) build/nodeset/lc_channel.spice build/nodeset/lc_opamp.spice build/nodeset/lc_gm.spice
 
 $(CELLS): %: build/gds/%.gds netlists/%.spice
 
@@ -75,6 +75,7 @@ netlists/%.spice: $(COMMON) $$(SOURCES_$$*)
 # without gmin stepping
 NODESET_lc_channel = benches/nodeset/channel.sp netlists/lc_channel.spice
 NODESET_lc_opamp = benches/nodeset/opamp.sp netlists/lc_opamp.spice
+NODESET_lc_gm = benches/nodeset/gm.sp netlists/lc_gm.spice
 
 build/nodeset/%.spice: $$(NODESET_$$*) launchcells/nodeset.py
 	@mkdir -p build/nodeset/$*

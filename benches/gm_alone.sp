@@ -17,6 +17,10 @@ Einn inn cm d 0 -0.5
 * KLU for the extracted cell: its G_m equals the default solver's to ten digits at tt
 .options klu
 
+* the schematic's operating point as the starting point: without it the extraction's operating points at ff_cold
+* failed gmin and source stepping and took minutes each in ngspice's transient operating point
+.include $ROOT/build/nodeset/lc_gm.spice
+
 .control
 set noaskquit
 foreach level 0.3 0.4 0.5

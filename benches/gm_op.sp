@@ -131,8 +131,10 @@ let pass_gate_ohm = 1 / @m.xdut.xprotect.xmpass_vin.msky130_fd_pr__nfet_g5v0d10v
 echo "input window top"
 print pass_gate_ohm
 
-* C_F from the kit's model, for the R_F·C_F time constant
-let feedback_cap_ff = 1e15 * @c.xdut.xgain.xcfp.c1[capacitance]
-print feedback_cap_ff
+* C_F's three capacitors from the kit's model, named by the tap at their lower end, for the string's time constant
+let feedback_cap_3_ff = 1e15 * @c.xdut.xgain.xcfp3.c1[capacitance]
+let feedback_cap_4_ff = 1e15 * @c.xdut.xgain.xcfp4.c1[capacitance]
+let feedback_cap_5_ff = 1e15 * @c.xdut.xgain.xcfp5.c1[capacitance]
+print feedback_cap_3_ff feedback_cap_4_ff feedback_cap_5_ff
 .endc
 .end

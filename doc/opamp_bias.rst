@@ -26,23 +26,29 @@ and M10. The left branch carries a floating current source (MFP, MFN), and the r
 the class-AB control (MABP, MABN) between the two output gates gp and gn. The gates of the floating
 devices are set by two replica diode stacks, MR1 over MR2 from AVDD and MR6 under MR5 from VSS. Each
 stack repeats an output device and a floating device at the current density meant for them, and the
-output devices are 34 times as wide as their replicas. The translinear loop of each stack then sets
-the output device's quiescent current near 34 times the stack's 10 µA. The opamp_op bench gives 350 µA
-at tt and 265 µA (sf) to 464 µA (ff_cold) over the corners, because the floating devices do not carry
-exactly the replicas' density.
+output devices are about 11 times as wide as their replicas. The translinear loop of each stack then
+sets the output device's quiescent current near 11 times the stack's 30 µA. The opamp_op bench gives
+317 µA at tt and 267 µA (sf) to 354 µA (fs) over the corners, because the floating devices do not
+carry exactly the replicas' density.
 
 INM drives the folding node of the mirrored branch, so the output inverts INM. All local bias
 voltages are made from the IBIAS current, which enters a PMOS diode (MB0) and is mirrored to the
 tail, the cascode gates and the replica stacks.
 
-The first stage is sized for its slew current. In the channel the transconductor's current step,
-with 0.5 ns edges, drives the op amps into slewing. The tail MT therefore has 12 fingers in place of
-the earlier 6 (240 µA), and each top source M5, M6 has 13 fingers in place of 8 (167 µA). The tail,
-the sources and the branch devices keep about their current density, and the pair M1 and M2, which
-is unchanged in size, carries twice its former current. Because the tail's current exceeds a
-source's, a fully steered pair empties one folding node, and the slew current is limited to the
-source's 167 µA (design review, finding S4). The effect on the channel's settling is given in
-Channel, section Settling.
+The first stage is sized for its slew current and for margin against its own wiring. In the channel
+the transconductor's current step, with 0.5 ns edges, drives the op amps into slewing. The tail MT
+carries 238 µA at tt, and each top source M5, M6 carries 1.4 times as much (334 µA), so that a fully
+steered pair leaves every folding node in saturation. The ratio of tail to source is 0.67 to 0.79 over
+the corners, at most 0.8 by design. Each fold branch then carries 181 to 238 µA, against 43 to 56 µA
+in the first design, and the floating devices and the replica stacks are sized for that current. The
+top sources are drawn as two devices each, common-centroid, so that their fingers stay within the
+latch-up reach. The bias branches that feed the cascode gates and the floating gates' diodes (MB3,
+MB5, MR3, MR4) carry 30 µA, three times IBIAS, so that those gates recover quickly after an edge.
+
+The PMOS cascodes M7 and M8 have L = 0.3 µm. At 0.15 µm, as first drawn, M8's output resistance of
+2.4 kΩ limited the resistance at gp to about 46 kΩ, and the loop gain in place fell to 30 dB at
+100 kHz. The longer cascodes need a higher gate voltage, which the longer MB4 gives, and shorter top
+sources with a lower saturation voltage.
 
 Compensation is split between two cap_mim_m3_1 capacitors from OUT to the low-impedance source
 nodes of the two output-side cascodes. Xcc1 goes to the source of the PMOS cascode M8 (node fb), and
@@ -89,53 +95,58 @@ NMOS floating gate and gn to VSS. The output is then undriven.
      - half the tail's, 119 µA each
    * - tail
      - MT
-     - 8, 1, 12
-     - 237 µA
+     - 12, 0.7, 8
+     - 238 µA
    * - source
-     - M5, M6
-     - 6, 0.5, 13
-     - 168 µA each
+     - M5, M6, two devices each
+     - 13, 0.4, 5
+     - 334 µA each
    * - pcascode
      - M7, M8
-     - 5, 0.15, 8
-     - 49 µA each
+     - 12.5, 0.3, 8
+     - 215 µA each
    * - ncascode, sink
      - M11, M12 and M9, M10
-     - 4, 0.25, 2 and 4, 0.5, 3
-     - 49 µA each
+     - 12, 0.25, 4 and 10.4, 0.3, 3
+     - 215 µA each
    * - float_p, float_n
      - MFP, MABP (lvt) and MFN, MABN
-     - 2, 0.35, 3 and 1, 0.25, 3
+     - 10.5, 0.35, 2 and 7.5, 0.25, 2
      - share the branch current
    * - out_p, out_n
      - MOP (lvt) and MON
-     - 8.5, 0.35, 10 and 3, 0.15, 10
-     - 341 µA and 339 µA
+     - 5, 0.35, 10 and 3, 0.15, 10
+     - 317 µA each
    * - replica_out_p, replica_out_n
      - MR1 (lvt) and MR6
-     - 2.5, 0.35, 1 and 0.88, 0.15, 1
-     - 10 µA
+     - 4.4, 0.35, 1 and 2.64, 0.15, 1
+     - 30 µA
    * - replica_float_p, replica_float_n
      - MR2 (lvt) and MR5
-     - 2, 0.35, 1 and 1, 0.25, 1
-     - 10 µA
+     - 6, 0.35, 1 and 3, 0.25, 1
+     - 30 µA
    * - bias_p, bias_n
-     - MB0, MB1, MB5, MR4 and MB2, MB3, MR3
-     - 4, 0.5, 1 and 4, 1, 1
+     - MB0, MB1 and MB2
+     - 2.8, 0.4, 1 and 4, 0.7, 1
      - 10 µA each
+   * - bias_p_branch, bias_n_branch
+     - MB5, MR4 and MB3, MR3
+     - 8.4, 0.4, 1 and 12, 0.7, 1
+     - 30 µA each
    * - bias_pcascode, bias_ncascode
      - MB4 and MB6
-     - 0.42, 0.25, 1 and 0.5, 1, 1
-     - 10 µA each
+     - 2.75, 0.5, 1 and 1, 1, 1
+     - 30 µA each
    * - cc1, cc2
      - Xcc1, Xcc2
-     - 8 × 8 and 21 × 21
-     - 0.13 pF and 0.90 pF at tt, from the kit's camimc and cpmimc
+     - 6 × 6 and 27.5 × 27.5
+     - 0.08 pF and 1.53 pF at tt, from the kit's camimc and cpmimc
 
-The currents at tt are from ``signoff sim signoff/channel.toml opamp_op --schematic --corner tt``,
-the operating point of a follower connected into 100 Ω. Its branch current (branch_ua) is 43 µA (fs)
-to 56 µA (sf) over the corners. MON has ten fingers of 3 µm, in place of six of 5 µm, so that each
-of its five drain straps carries a fifth of the held output current (section Layout).
+The currents at tt are from ``signoff sim signoff/channel.toml opamp_op --schematic``, the operating
+point of a follower connected into 100 Ω, which draws 1.11 mA at tt and 1.04 mA (ff_cold) to 1.15 mA
+(ss_hot) over the corners. Its branch current (branch_ua) is 181 µA (ff_cold) to 238 µA (ss_hot). MON
+has ten fingers of 3 µm, so that each of its five drain straps carries a fifth of the held output
+current (section Layout).
 
 Bias
 ====
@@ -235,7 +246,7 @@ row, in a p+ ring of their own, which is tied in metal1 to the ring of those row
 reach OUT through metal3 and their top plates reach fb and sb through metal5, so that the links cross
 no track.
 
-The layout is 87.6 µm by 170.2 µm, and signoff gives its area as 14899 µm². OUT, IBIAS, PD, AVDD and
+The layout of the second design is 91.7 µm by 222.0 µm, and signoff gives its area as 20,356 µm² (14,899 µm² for the first design). OUT, IBIAS, PD, AVDD and
 VSS are labelled on metal4 at the top ends of their jumpers, and INP and INM on metal3 at the right
 ends of their tracks. The inner nets fb, sb, gp, gn, vbn and tail are labelled, so that a bench can
 probe them on the extracted netlist. ``make rings`` finds six closed rings with every transistor and
@@ -247,10 +258,9 @@ Their buses are 1 µm of metal2 with two via1 cuts on each strap, and their rise
 with three by three via2 cuts onto 1.6 µm tracks of metal3. The metal width check of ``make density``
 (Primitives, section Metal width check) holds every wire of OUT, AVDD and VSS to the current that it
 carries, with the currents of the op amp as a follower that sources and then sinks 2.5 mA. It judges
-252 wires and finds none over its limit. The least margin is 5.3 %, in MOP's 1 µm AVDD bus with
-2.65 mA. A drain strap of MON carries 0.505 mA in 0.23 µm of metal1, 2.20 mA/µm against the 2.8 mA/µm
-limit. The mcon cuts inside the generated stripes are not recorded, because the device cache does not
-keep them.
+250 wires of the second design and finds none over its limit. The least margin is 6.4 %, in MON's 1 µm
+VSS bus of metal2 with 2.62 mA against the 2.8 mA limit. The mcon cuts inside the generated stripes
+are not recorded, because the device cache does not keep them.
 
 Bias
 ----
@@ -443,59 +453,59 @@ extracted ones from the same commands without it, on the layouts described in se
      - sf
      - fs
    * - settling_ns, both edges
-     - 8.58
-     - 9.82
-     - 6.90
-     - 7.55
-     - 9.79
+     - 7.84
+     - 10.59
+     - 5.16
+     - 7.79
+     - 8.00
    * - settling_ns_without_c1
-     - 7.32
-     - 9.97
-     - 6.16
-     - 7.94
-     - 8.86
+     - 7.95
+     - 10.74
+     - 5.35
+     - 7.82
+     - 8.21
    * - settling_ns_without_c2
-     - 98
-     - 98
-     - 98
-     - 98
-     - 98
+     - 8.41
+     - 10.83
+     - 41.89
+     - 8.13
+     - 9.36
    * - pm_dm, degrees
-     - 71.3
-     - 73.4
-     - 65.3
-     - 71.1
-     - 72.7
+     - 75.4
+     - 74.0
+     - 76.1
+     - 74.0
+     - 76.7
    * - pm_cm, degrees
-     - 66.0
-     - 70.4
-     - 55.5
-     - 64.0
-     - 72.1
+     - 72.8
+     - 70.8
+     - 73.7
+     - 70.3
+     - 75.0
    * - ugf_mhz (differential)
-     - 176
-     - 150
-     - 234
-     - 186
-     - 153
+     - 138
+     - 106
+     - 202
+     - 129
+     - 144
    * - dc_gain_db
-     - 41.3
-     - 45.1
-     - 39.4
-     - 41.1
-     - 40.9
+     - 47.8
+     - 43.4
+     - 51.9
+     - 44.7
+     - 49.4
    * - iq_ma, one op amp
-     - 0.733
-     - 0.728
-     - 0.713
-     - 0.664
-     - 0.775
+     - 1.112
+     - 1.149
+     - 1.043
+     - 1.087
+     - 1.121
    * - noise_nv_1mhz, nV/√Hz
-     - 29.0
-     - 28.3
-     - 28.0
-     - 29.1
-     - 29.0
+     - 38.9
+     - 39.8
+     - 34.8
+     - 40.1
+     - 37.9
    * - rf_cf_ns
      - 1.158
      - 1.526
@@ -503,8 +513,8 @@ extracted ones from the same commands without it, on the layouts described in se
      - 1.158
      - 1.158
    * - recover_us
-     - 0.115
-     - 0.123
+     - 0.114
+     - 0.122
      - 0.103
      - 0.110
      - 0.118
@@ -515,17 +525,17 @@ extracted ones from the same commands without it, on the layouts described in se
      - 99
      - 99
    * - pd_current_ua
-     - 0.073
-     - 0.177
-     - 0.010
-     - 0.002
-     - 3.204
+     - 0.055
+     - 0.142
+     - 0.006
+     - 0.001
+     - 2.719
    * - iref_ua
      - 9.93
-     - 9.57
-     - 10.00
+     - 9.58
+     - 10.01
      - 9.86
-     - 9.99
+     - 10.00
    * - bias_ua
      - 20.6
      - 19.7
@@ -543,92 +553,96 @@ extracted ones from the same commands without it, on the layouts described in se
      - sf
      - fs
    * - settling_ns, both edges
-     - 15.51
-     - 18.68
-     - 10.21
-     - 14.88
-     - 16.77
+     - 13.78
+     - 13.46
+     - 10.56
+     - 13.80
+     - 14.15
    * - pm_dm, degrees
-     - 73.8
-     - 75.3
-     - 69.4
-     - 71.9
-     - 78.4
+     - 67.4
+     - 66.8
+     - 67.2
+     - 66.4
+     - 68.7
    * - pm_cm, degrees
-     - 62.4
-     - 66.5
-     - 51.8
-     - 62.2
-     - 65.2
+     - 63.2
+     - 62.1
+     - 62.6
+     - 60.9
+     - 65.5
    * - ugf_mhz (differential)
-     - 127
-     - 108
-     - 168
-     - 129
-     - 114
+     - 106
+     - 76
+     - 157
+     - 99
+     - 110
    * - dc_gain_db
-     - 41.4
-     - 45.2
-     - 39.4
-     - 41.4
-     - 41.6
+     - 46.3
+     - 38.8
+     - 51.3
+     - 42.8
+     - 48.2
    * - iq_ma, one op amp
-     - 0.724
-     - 0.697
-     - 0.735
-     - 0.695
-     - 0.731
+     - 1.071
+     - 1.096
+     - 1.020
+     - 1.052
+     - 1.080
    * - noise_nv_1mhz, nV/√Hz
-     - 29.2
-     - 28.7
-     - 28.2
-     - 29.3
-     - 29.5
+     - 37.9
+     - 38.9
+     - 34.1
+     - 38.6
+     - 37.4
    * - recover_us
      - 0.223
-     - 0.250
+     - 0.249
      - 0.195
      - 0.222
      - 0.222
    * - pd_current_ua
-     - 0.073
-     - 0.167
-     - 0.011
+     - 0.057
+     - 0.137
+     - 0.008
      - 0.002
-     - 3.470
+     - 2.907
    * - iref_ua
-     - 9.97
+     - 9.98
      - 9.61
-     - 10.05
+     - 10.06
      - 9.91
      - 10.04
    * - bias_ua
      - 20.6
      - 19.7
-     - 21.1
+     - 21.0
      - 20.5
      - 20.8
 
-The targets of the plan for this step are met with these exceptions:
+The figures are those of the second design (section Second design: kept sizes). Notes:
 
-* The bias's own current stays under 0.2 mA at every corner. The op amp's quiescent current stays
-  under 0.8 mA at every corner.
+* The bias's own current stays under 0.2 mA at every corner. One op amp draws 1.02 to 1.15 mA, against
+  under 0.8 mA in the first design, because each fold branch carries about four times the current.
 * The start-up circuit recovers in well under the 5 µs budget, extracted as on the schematic, and
   without it the loop stays at zero current at every corner, so the bench catches a missing start-up
   circuit.
 * pd_current_ua is largest at fs, where the wide pfet_01v8_lvt output device leaks with its gate at
-  AVDD. The channel has two op amps, so their share of the channel's 10 µA limit at fs is about
-  two thirds.
-* Removing Xcc2 takes settling past 20 ns at every corner, but removing Xcc1 does not (see below).
-* The common-mode phase margin at ff_cold is 55.5° on the schematic, under the 60° budget.
-* Extracted, the op amp settles in 10.2 to 18.7 ns and misses the 14 ns budget at tt, ss_hot, sf and
-  fs, and its common-mode phase margin is 51.8° at ff_cold. Section Extracted budget gives the
-  attempts.
+  AVDD. The channel has two op amps, so their share of the channel's 10 µA limit at fs is under
+  three fifths.
+* Without Xcc2 the op amp's own step still settles in 8.1 to 10.8 ns at four corners and in 41.9 ns at
+  ff_cold. In the channel the settle bench without Xcc2 fails the settling row, which is what the
+  planted fault needs (section Split compensation and the dropped-capacitor fault). Without Xcc1 the
+  step settles at most 0.21 ns later.
+* The noise density at 1 MHz is 34 to 40 nV/√Hz, against 28 to 29 nV/√Hz in the first design. The
+  channel's noise row holds (the channel reference, Results).
+* Extracted, the op amp settles in 10.6 to 14.2 ns and misses the 10 ns budget at every corner
+  (section Budgets of the second design).
 
-A larger Xcc2, a smaller pair or a smaller tail raises the margin, but each costs the channel's
-settling or its gain accuracy. The table below gives scratch runs of the step bench and of the
-channel's settle bench at gain setting 4, which are not kept in the repository, beside the kept
-design. The scratch runs of the channel were made before the transconductor's bias capacitors and its
+The first design traded phase margin against settling as below. These scratch runs of the step bench
+and of the channel's settle bench at gain setting 4 are not kept in the repository.
+
+In the first design a larger Xcc2, a smaller pair or a smaller tail raised the margin, but each cost
+the channel's settling or its gain accuracy. The scratch runs of the channel were made before the transconductor's bias capacitors and its
 eleven-unit sink bias were added, which moved the kept design's settling at setting 4 from 11.4 to
 15.2 ns to 10.1 to 13.5 ns. Xcc2 stays at 21 µm and the tail at 12 fingers because the channel's
 settling row is binding.
@@ -670,7 +684,8 @@ branch current the analysis held (4.0 %), but settling at fs and gain setting 5 
 Extracted budget
 ================
 
-The plan's budget for the extracted pair of op amps is settling within 14 ns and a phase margin of at
+This section records the drawings of the first design. The plan's budget for its extracted pair of op
+amps was settling within 14 ns and a phase margin of at
 least 60° at every corner, and a recovery within 5 µs. The recovery holds with a wide margin. Settling
 and the phase margin do not hold, and both stay open with the figures below. The layout was
 drawn four times. Each drawing passed DRC and LVS and was run with ``signoff sim
@@ -822,6 +837,28 @@ transient maximum step of 1 ns in place of 0.2 ns took the transient from 493 to
 and moved the settling by 0.14 ns, more than the 0.1 ns allowed, so the step stays at 0.2 ns. The
 ratio of ten is therefore not reached by the bench or the solver. It rests on the number of device
 terminals on the supply nets, which the second design must keep at or under the first's.
+
+The second design was timed the same way, one bench after the other on one core at tt, with
+``signoff sim signoff/channel.toml BENCH --corner tt --samples 0`` with and without ``--schematic``.
+Its extraction holds 8,168 resistors, 5,733 of them on VSS among 243 nodes and 1,680 on AVDD among 197.
+
+.. list-table:: Second design, one run on one core at tt (s)
+   :header-rows: 1
+
+   * - Bench
+     - Schematic
+     - Extracted
+   * - opamp_step
+     - 3.2
+     - 37.9
+   * - opamp_noise
+     - 2.0
+     - 16.4
+   * - bias_startup
+     - 2.6
+     - 135.9
+
+The extracted step thus runs 12 times as long as on its schematic, as the first design's did.
 
 Second design: first sizing study
 =================================
@@ -1086,6 +1123,144 @@ core each, and the run at sf reached signoff's 30-minute limit before setting 5.
      - 31.3 (36.0)
      - 33.1 (37.3)
 
+Second design: kept sizes
+=========================
+
+The kept sizes came from two further rounds of attempts on the schematic at the five corners, each
+recorded with the tail ratio, the least saturation margin, the step bench, the channel's settle bench
+and the supply current. A scratch bench solved the channel at VIN = VOFF = 0.3, 0.4 and 0.5 V at gain
+settings 3 to 5 and printed each op amp's tail over its top sources and every signal-path device's
+V_DS − V_DSAT. It is not kept. The attempts went in this order:
+
+* Sources of L = 0.5 µm with 12.5 µm fingers brought the tail under 0.8 of each source at every
+  corner. Floating devices sized to their replicas' current density took MFN out of triode, and a
+  higher PMOS cascode gate with a narrower MOP gave M8 its 50 mV at fs. The phase margins then fell to
+  54 to 58°.
+* A larger Xcc1 and Xcc2 restored the margins. Less tail current broke the channel's settling at ss_hot
+  and setting 5 (22.2 ns), and so did a narrower MOP (21.0 and 22.3 ns).
+* Each top source was split into two devices of five fingers, which lowered its saturation voltage, and
+  a sink with less gate area on the mirror node took about 3 ns off the extracted step.
+* With Xcc1 at 10 µm the settle bench no longer caught the loss of Xcc2 (12.9, 13.0 and 11.9 ns at tt).
+  Xcc1 of 6 µm restores it.
+* The loop gain in place at 100 kHz had fallen to 29.8 dB (sf), because the 0.15 µm PMOS cascodes limit
+  the resistance at gp. Cascodes of 0.3 µm with a longer MB4 and shorter top sources raised it to at
+  least 41.8 dB, and Xcc2 of 27.5 µm kept the in-place margin. Cascodes of 0.25 µm with NMOS cascodes
+  of 0.5 µm gave 39.0 dB and slowed the step.
+
+.. list-table:: Kept sizes on the schematic (``signoff sim signoff/channel.toml BENCH --schematic --samples 0``)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf
+     - fs
+   * - tail over top source (at most 0.8)
+     - 0.713
+     - 0.675
+     - 0.786
+     - 0.673
+     - 0.752
+   * - least V_DS − V_DSAT at rest, mV (at least 50)
+     - 70, M5
+     - 65, M6
+     - 77, M5
+     - 56, M5
+     - 61, M8
+   * - in-place margin, least of settings and modes, degrees (at least 55)
+     - 64.6
+     - 66.7
+     - 61.4
+     - 65.5
+     - 63.1
+   * - in-place loop gain at 100 kHz, least, dB (at least 40)
+     - 43.6
+     - 41.8
+     - 47.8
+     - 42.2
+     - 42.5
+   * - channel settling at settings 3, 4 and 5, ns (at most 20)
+     - 12.7, 14.0, 14.3
+     - 12.8, 17.4, 18.2
+     - 9.7, 10.5, 12.7
+     - 13.2, 14.2, 14.6
+     - 12.3, 13.9, 14.2
+
+The tail ratio and the saturation margins are from the scratch bench, the in-place figures from
+benches/loop.sp and the channel's settling from benches/settle.sp, with the gain network's C_F split as
+a compensated divider (the channel reference, Gain selection). The hand analysis of gain, with the loop
+gain in place, agrees with the simulated gain within 1.16 to 1.53 % (``make analysis``). The op amps
+draw 1.04 to 1.15 mA each.
+
+Budgets of the second design
+============================
+
+The second design was judged against five budgets. Two hold and three do not.
+
+.. list-table:: Budgets of the second design, extracted figures at each corner
+   :header-rows: 1
+
+   * - Budget
+     - tt
+     - ss_hot
+     - ff_cold
+     - sf
+     - fs
+   * - extracted op-amp step, ns (at most 10)
+     - 13.78
+     - 13.46
+     - 10.56
+     - 13.80
+     - 14.15
+   * - extracted pm_dm and pm_cm, degrees (at least 60)
+     - 67.4, 63.2
+     - 66.8, 62.1
+     - 67.2, 62.6
+     - 66.4, 60.9
+     - 68.7, 65.5
+   * - in-place margin on the mixed parts, least, degrees (at least 55)
+     - 55.6
+     - 57.9
+     - 51.5
+     - 56.4
+     - 54.2
+   * - in-place loop gain at 100 kHz on the mixed parts, least, dB (at least 40)
+     - 43.3
+     - 41.3
+     - 47.4
+     - 42.1
+     - 41.1
+   * - mixed netlist's settling at settings 3, 4 and 5, ns (at most 16)
+     - 18.8, 21.1, 22.7
+     - 18.4, 26.0, 30.2
+     - 14.8, 16.0, 20.0
+     - 19.2, 21.5, 23.9
+     - 18.8, 21.0, 22.6
+
+The extracted step is from ``signoff sim signoff/channel.toml opamp_step --samples 0``, the in-place
+figures from ``signoff sim signoff/channel.toml loop --samples 0``, which substitutes the extractions of
+lc_opamp, lc_bias, lc_gm, lc_protect and lc_gain, and the mixed netlist's settling from ``make mixed``
+and ``signoff sim build/mixed/channel.toml settle --schematic --samples 0``. The loop gain and the
+extracted phase margins hold at every corner. The extracted step misses 10 ns at every corner, the
+margin in place misses 55° at ff_cold and fs, and the mixed netlist misses 16 ns everywhere but at
+settings 3 and 4 at ff_cold. It also misses the settling row's 20 ns at settings 4 and 5 at every
+corner but setting 4 at ff_cold.
+
+Attempt b23 of the study, with 0.15 µm PMOS cascodes, drawn and extracted, stepped in 10.85, 13.99,
+7.97, 11.13 and 10.66 ns, faster than the kept sizes at four corners, but its loop gain in place was
+about 34 dB. In the mixed netlist it settled in 19.2, 21.5 and 22.9 ns at tt, 18.6, 26.4 and 30.1 ns at
+ss_hot and 19.1, 21.4 and 22.9 ns at fs, within 0.4 ns of the kept sizes. The mixed netlist's settling
+therefore does not follow the op amp's own extracted step. The first design with the transconductor's
+IBIAS capacitor settled in the mixed netlist in 16.9 to 24.8 ns at tt, 20.2 to 28.8 ns at ss_hot and
+21.9 to 27.2 ns at fs (the channel reference, Mixed netlist and run cost). The budgets are kept with
+these figures, and the settling of the mixed netlist stays open for the channel's layout step, which
+must find where the extractions spend the time.
+
+The extracted lc_opamp holds 8,168 resistors, 5,733 of them on VSS among 243 nodes and 1,680 on AVDD
+among 197, against 8,517, 5,873 on 252 and 1,875 on 223 for the first design, so its supply networks
+are no larger. It draws 145 MOS gates, against 153.
+
 Split compensation and the dropped-capacitor fault
 ==================================================
 
@@ -1135,9 +1310,16 @@ A larger Xcc1 slows the intact op amp past the 14 ns budget long before the loop
 it, and the op amp without Xcc1 then settles faster than the intact one. No sizing of the two
 capacitors meets the intact budget and fails without Xcc1. The patch of the channel's
 compensation_cap_dropped fault (tests/faults/compensation_cap_dropped.patch) therefore removes Xcc2
-from both op amps, and removing Xcc1 is a weakness that the planted fault cannot show. In
-``signoff run signoff/channel.toml`` the channel's settle bench without Xcc2 reads 40 ns, the end of
-its window, at every corner, and the run reports the fault caught by the settling row.
+from both op amps, and removing Xcc1 is a weakness that the planted fault cannot show.
+
+The study was repeated for the second design's sizes (cc1 6 µm, cc2 27.5 µm) at the five corners, in a
+scratch clone whose netlists had Xcc1 removed. The step bench settled in 7.92, 10.73, 5.32, 7.79 and
+8.20 ns at tt, ss_hot, ff_cold, sf and fs, against 7.84, 10.59, 5.16, 7.79 and 8.00 ns intact, with
+phase margins of 70.6° or more. The channel's settle bench settled in 9.3 to 17.9 ns, within its
+20 ns. The loss of Xcc1 thus still passes, and the listed miss stays. With Xcc1 of 10 µm the loss of
+Xcc2 no longer failed the channel's settling (12.9, 13.0 and 11.9 ns at tt at settings 3, 4 and 5),
+so Xcc1 is 6 µm, with which the channel without Xcc2 settles in 40.0, 40.0 and 12.3 ns at tt, and the
+planted fault fails the settling row.
 
 Checks of the benches
 =====================

@@ -12,6 +12,8 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 CELSIUS = 273.15
 AGREEMENT = 0.05
+LOOP_LEAST_DB = 40.0
+MODES = ("dm", "cm")
 TERMINATION_OHM = 100.0
 NOISE_BAND_HZ = (10e3, 100e6)
 SETTINGS = (3, 4, 5)
@@ -131,13 +133,15 @@ class Level:
     alone: Amplifier
     simulated_gm: float
 
-    def gain(self, setting, plan=False):
+    def gain(self, setting, plan=False, loop=None):
+        """The far-end gain; with the loop gain T in place, the transresistance falls by |T / (1 + T)|."""
         p, n = self.amplifiers["p"], self.amplifiers["n"]
         if plan:
             driven = p.plan_formula() * p.rf(setting) + n.plan_formula() * n.rf(setting)
         else:
             driven = p.transconductance() * p.rf(setting) + n.transconductance() * n.rf(setting)
-        return driven * TERMINATION_OHM / (TERMINATION_OHM + p.back_termination + n.back_termination)
+        closed = 1.0 if loop is None else abs(loop / (1 + loop))
+        return closed * driven * TERMINATION_OHM / (TERMINATION_OHM + p.back_termination + n.back_termination)
 
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(.*)$")
@@ -244,18 +248,43 @@ def build_level(raw, path, temp):
     return Level(raw["level"], simulated, amplifiers, pass_gds, alone, take("simulated_gm"))
 
 
-def read_noise(path):
-    """The largest input-referred noise that a noise run printed, in uV."""
+def run_text(path):
+    """The text of a run's log; an unreadable log or one in which ngspice reported an error is refused."""
     try:
         text = Path(path).read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise AnalysisError(f"{path}: cannot be read ({error})") from None
     if re.search(r"^\s*Error", text, re.MULTILINE):
         raise AnalysisError(f"{path}: ngspice reported an error")
+    return text
+
+
+def read_noise(path):
+    """The largest input-referred noise that a noise run printed, in uV."""
+    text = run_text(path)
     values = [number("noise_uv", one, path) for one in re.findall(r"^noise_uv\s*=\s*(\S+)$", text, re.MULTILINE)]
     if len(values) != len(SETTINGS):
         raise AnalysisError(f"{path}: {len(values)} noise figures, not one for each of {len(SETTINGS)} settings")
     return max(values)
+
+
+def read_loop(path):
+    """The loop gains in place at 100 kHz, {(mode, setting): complex}, from one loop run's log."""
+    text = run_text(path)
+    loops = {}
+    for mode in MODES:
+        for setting in SETTINGS:
+            parts = []
+            for kind in ("db", "deg"):
+                name = f"loop_{mode}_{kind}_{setting}"
+                found = re.findall(rf"^{name}\s*=\s*(\S+)$", text, re.MULTILINE)
+                if len(found) != 1:
+                    raise AnalysisError(f"{path}: {name} is given {len(found)} times, not once")
+                parts.append(number(name, found[0], path))
+            decibels, degrees = parts
+            loops[mode, setting] = 10 ** (decibels / 20) * complex(math.cos(math.radians(degrees)),
+                                                                  math.sin(math.radians(degrees)))
+    return loops
 
 
 def pass_gate_noise_uv(gds, temp):
@@ -273,13 +302,15 @@ class Result:
     pass_noise_uv: float
     plan_error: float
     alone_error: float
+    loop_db: float
+    loop_at: str
 
     @property
     def total_noise_uv(self):
         return math.hypot(self.noise_uv, self.pass_noise_uv)
 
 
-def judge(corner, levels, noise_uv, temp, out=print):
+def judge(corner, levels, noise_uv, temp, loops, out=print):
     worst, worst_at, plan_worst, alone_worst = 0.0, "", 0.0, 0.0
     for level in levels:
         # the transconductor alone, its G_m against the same analysis
@@ -289,7 +320,8 @@ def judge(corner, levels, noise_uv, temp, out=print):
             f"  simulated {1e3 * level.simulated_gm:.4f} mS  {100 * alone:+6.2f} %")
         alone_worst = max(alone_worst, alone, key=abs)
         for setting in SETTINGS:
-            hand, simulated = level.gain(setting), level.simulated[setting]
+            # the two op amps move in antiphase, so the differential loop sets the gain
+            hand, simulated = level.gain(setting, loop=loops["dm", setting]), level.simulated[setting]
             error = hand / simulated - 1
 
             # the plan's expression in place of the solved transconductance, reported and not judged
@@ -300,7 +332,10 @@ def judge(corner, levels, noise_uv, temp, out=print):
                 worst, worst_at = error, f"{level.level:.2f} V, gain setting {setting}"
             plan_worst = max(plan_worst, plan, key=abs)
     noisiest = max(pass_gate_noise_uv(level.pass_gds, temp) for level in levels)
-    return Result(corner, worst, worst_at, noise_uv, noisiest, plan_worst, alone_worst)
+    least = min(loops, key=lambda key: abs(loops[key]))
+    loop_db = 20 * math.log10(abs(loops[least]))
+    return Result(corner, worst, worst_at, noise_uv, noisiest, plan_worst, alone_worst, loop_db,
+                  f"{'differential' if least[0] == 'dm' else 'common'} mode, gain setting {least[1]}")
 
 
 def limits(path=LIMITS):
@@ -327,22 +362,28 @@ def simulate(bench, config=CONFIG):
     return Path("build/signoff") / f"{Path(config).stem}.sim.{bench}" / "spec" / bench
 
 
-def analyse(gm_runs, noise_runs, temps, noise_limit, out=print):
-    """Every corner's hand gain against its simulated gain, and its noise with the pass gates' added."""
+def analyse(gm_runs, noise_runs, loop_runs, temps, noise_limit, out=print):
+    """Every corner's hand gain against its simulated gain, its noise with the pass gates' added, and its
+    least loop gain in place."""
     results = []
     out("hand analysis of gain against the simulated gain at 100 kHz")
     for corner, temp in temps.items():
         levels = read_log(Path(gm_runs) / corner / "run.log", temp)
         noise = read_noise(Path(noise_runs) / corner / "run.log")
-        results.append(judge(corner, levels, noise, temp, out))
+        loops = read_loop(Path(loop_runs) / corner / "run.log")
+        results.append(judge(corner, levels, noise, temp, loops, out))
 
     out("")
     out(f"{'corner':8s} {'worst gain error':>17s}  {'noise':>9s}  {'pass gates':>10s}  {'sum':>9s}"
-        f"  {'plan formula':>12s}  {'alone':>8s}")
+        f"  {'plan formula':>12s}  {'alone':>8s}  {'least loop gain':>15s}")
     failures = []
     for one in results:
         out(f"{one.corner:8s} {100 * one.worst_error:+15.2f} %  {one.noise_uv:6.1f} uV  {one.pass_noise_uv:7.1f} uV"
-            f"  {one.total_noise_uv:6.1f} uV  {100 * one.plan_error:+10.2f} %  {100 * one.alone_error:+6.2f} %")
+            f"  {one.total_noise_uv:6.1f} uV  {100 * one.plan_error:+10.2f} %  {100 * one.alone_error:+6.2f} %"
+            f"  {one.loop_db:12.2f} dB")
+        if one.loop_db < LOOP_LEAST_DB:
+            failures.append(f"{one.corner}: loop gain in place at 100 kHz is {one.loop_db:.2f} dB at {one.loop_at}, "
+                            f"under {LOOP_LEAST_DB:.0f} dB")
         if abs(one.worst_error) > AGREEMENT:
             failures.append(f"{one.corner}: hand analysis {100 * one.worst_error:+.2f} % from the simulated gain at "
                             f"{one.worst_at}, more than {100 * AGREEMENT:.0f} %")
@@ -358,13 +399,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m launchcells.analysis")
     parser.add_argument("--gm-runs", help="folder of gm_op runs, one subfolder a corner; default: run them")
     parser.add_argument("--noise-runs", help="folder of noise runs, one subfolder a corner; default: run them")
+    parser.add_argument("--loop-runs", help="folder of loop runs, one subfolder a corner; default: run them")
     parser.add_argument("--limits", default=LIMITS)
     arguments = parser.parse_args(argv)
     try:
         temps, noise_limit = limits(arguments.limits)
         gm_runs = arguments.gm_runs or simulate("gm_op")
         noise_runs = arguments.noise_runs or simulate("noise")
-        _results, failures = analyse(gm_runs, noise_runs, temps, noise_limit)
+        loop_runs = arguments.loop_runs or simulate("loop")
+        _results, failures = analyse(gm_runs, noise_runs, loop_runs, temps, noise_limit)
     except AnalysisError as error:
         print(f"analysis: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from .gain import GAINS, SIDES, GainSizes, check as check_schematic, taps
+from .gain import GAINS, SIDES, GainSizes, check as check_schematic, feedback_groups, plates, taps
 from .magic import CONTACT_MARGIN, VIAS, Box, Cell, LayoutError, bounding, device, generator_params, nm, snap, um
 from .res_array import SEGMENT_GAP, end_contact
 from .rings import LATCHUP_REACH, RING_CLEARANCE, TAP_BAND, band, draw_ring, tap_distance
@@ -18,11 +18,18 @@ PORT = 500
 PORT_REACH = 1000
 METAL4_SPACING = 300
 
-# each side: the switches' thick-oxide ring, and above it the string and C_F in one ring
+# each side: the switches' thick-oxide ring, and above it the string and C_F's capacitors in one ring
 SIDE_GAP = 2000
 RING_GAP = 2000
 SWITCH_GAP = 1000
 CAPACITOR_GAP = 1500
+STACK_GAP = 2000
+
+# C_F's capacitors are stacked above the string, the one from the output to the setting-3 tap lowest. The tap of
+# setting 4 and the bottom end rise to the upper two on metal4 spines in a channel outside the stack, this far from
+# it; a metal3 stub from each spine enters its bottom plate.
+CHANNEL_GAP = 300
+CHANNEL_PITCH = 900
 
 # joints: a metal1 bridge carries the string's current across the outer part of two contact heads; the tap
 # leaves a head on metal2 from its part nearest the body, away from the bridge
@@ -66,7 +73,8 @@ def check(sizes):
     if head < HEAD_LEAST:
         raise LayoutError(f"the contact heads of {sizes.segment} are {um(head)} um wide, and a Kelvin tap beside "
                           f"the string's current needs {um(HEAD_LEAST)} um")
-    generator_params("cap_mim_m3_1", w=sizes.feedback_cap, l=sizes.feedback_cap)
+    for cap in sizes.feedback_caps:
+        generator_params("cap_mim_m3_1", w=cap, l=cap)
 
     switch = sizes.switch
     if switch.m != 1 or switch.nf != 1:
@@ -151,6 +159,34 @@ class Side:
 
 
 @dataclass
+class Stacked:
+    """One of C_F's capacitors placed on the p side, with the n side's bottom plate seen from the p side."""
+    x: int
+    y: int
+    cap: float
+    top_net: str
+    bottom_net: str
+    bottom: Box
+    ghost: Box
+    top: Box
+
+    @property
+    def common(self):
+        """The part of the bottom plate that both sides share."""
+        return Box(max(self.bottom.x1, self.ghost.x1), self.bottom.y1, min(self.bottom.x2, self.ghost.x2),
+                   self.bottom.y2)
+
+
+def stacked(geometry, x, y, cap, top_net, bottom_net):
+    plate = geometry.terminals["top"][0]
+    bottom = geometry.box.moved(x, y)
+    # the n side's capacitor is mirrored about its top plate
+    middle = x + plate.x1 + x + plate.x2
+    ghost = Box(middle - bottom.x2, bottom.y1, middle - bottom.x1, bottom.y2)
+    return Stacked(x, y, cap, top_net, bottom_net, bottom, ghost, plate.moved(x, y))
+
+
+@dataclass
 class Column:
     axis: int
     ring: Box
@@ -174,8 +210,11 @@ def sel_y(gain):
     return GAINS.index(gain) * TRACK_PITCH + TRACK // 2
 
 
-def draw_column(cell, sizes, floor):
-    """The three shifters stacked on the axis with their inputs and supplies on metal4 spines up to the top edge."""
+def draw_column(cell, sizes, floor, sides_top):
+    """The three shifters stacked on the axis with their inputs and supplies on metal4 spines up to the top edge.
+
+    The top edge lies above the column's ring and above sides_top, the top of the sides' highest ring.
+    """
     blocks, y = {}, floor + TAP_BAND + RING_CLEARANCE
     for gain in GAINS:
         blocks[gain] = shifter_block(cell, 0, y, sizes.shifter, prefix=f"ls{gain}")
@@ -216,7 +255,7 @@ def draw_column(cell, sizes, floor):
     sides = draw_ring(cell, inner, "p", thick=True)
 
     # spines up to the top edge; VSS also ties the ring at both ends
-    top_edge = sides[1].y2 + PORT_REACH
+    top_edge = max(sides[1].y2, sides_top) + PORT_REACH
     for net in spines:
         x = xs[net]
         for y in landings[net]:
@@ -254,14 +293,19 @@ def draw_side(cell, sizes, side, floor, column=None):
 
     resistor = cell.geometry(sizes.segment, l=sizes.segment_l)
     pitch = resistor.box.width + SEGMENT_GAP
-    capacitor = cell.geometry("cap_mim_m3_1", w=sizes.feedback_cap, l=sizes.feedback_cap)
-    plate = capacitor.terminals["top"][0]
-    capacitor_x, capacitor_y = -plate.x1, string_y + resistor.box.height + CAPACITOR_GAP
-    bottom_plate = capacitor.box.moved(capacitor_x, capacitor_y)
-    # the n side's capacitor seen from the p side: mirrored about its top plate
-    middle = capacitor_x + plate.x1 + capacitor_x + plate.x2
-    ghost = Box(middle - bottom_plate.x2, bottom_plate.y1, middle - bottom_plate.x1, bottom_plate.y2)
-    top_plate = plate.moved(capacitor_x, capacitor_y)
+
+    # C_F's capacitors, each top plate starting above the string's outer end
+    capacitors, y = {}, string_y + resistor.box.height + CAPACITOR_GAP
+    for upper, gain, cap in feedback_groups(sizes):
+        geometry = cell.geometry("cap_mim_m3_1", w=cap, l=cap)
+        capacitors[gain] = stacked(geometry, -geometry.terminals["top"][0].x1, y, cap, *plates(s, upper, gain))
+        y = capacitors[gain].bottom.y2 + STACK_GAP
+    stack = bounding(box for one in capacitors.values() for box in (one.bottom, one.ghost))
+    # a spine that jogs under a top plate on metal4 lies nearer the stack than one that only has metal3 stubs
+    climbing = sorted((nets[GAINS[-2]], nets[-1]),
+                      key=lambda net: not any(one.top_net == net for one in capacitors.values()))
+    spines = {net: stack.x1 - CHANNEL_GAP - JUMPER // 2 - index * CHANNEL_PITCH for index, net in enumerate(climbing)}
+    channel = Box(min(spines.values()) - JUMPER // 2, stack.y1, stack.x1, stack.y2)
 
     # string: the output end innermost, the transconductor's end outermost, a dummy at each end
     placed = {}
@@ -276,10 +320,11 @@ def draw_side(cell, sizes, side, floor, column=None):
                                                                       key=lambda box: box.y1)
     segments = {count + 1 - position: placed[position] for position in range(1, count + 1)}
     string_box = bounding(box for box, _ends in placed.values())
-    string_inner = bounding([string_box, bottom_plate, ghost]).grown(RING_CLEARANCE)
+    string_inner = bounding([string_box, stack, channel]).grown(RING_CLEARANCE)
     edge = string_inner.x1 - TAP_BAND
 
-    side.place(f"cf{s}", "cap_mim_m3_1", capacitor_x, capacitor_y, w=sizes.feedback_cap, l=sizes.feedback_cap)
+    for gain, one in capacitors.items():
+        side.place(f"cf{s}{gain}", "cap_mim_m3_1", one.x, one.y, w=one.cap, l=one.cap)
 
     # switches left to right in the order of their taps, each drain below its tap as nearly as can be
     def heads(index, end):
@@ -325,30 +370,64 @@ def draw_side(cell, sizes, side, floor, column=None):
         for end in placed[position][1]:
             side.paint("m1", Box(min(toward, end.x1), end.y1, max(toward, end.x2), end.y2))
 
-    # OP: the output end's head up to C_F's bottom plate, and out to the edge across the plate. Metal3 outside the
-    # plate must not face the MiM from within 1.34 um (capm.11), so any jog runs at the head's level and the riser
-    # goes straight up into the plate.
+    # OP: the output end's head up to the lowest capacitor's bottom plate, and out to the edge across the plate.
+    # Metal3 outside a plate must not face a MiM from within 1.34 um (capm.11), so any jog runs at the head's level
+    # and the riser goes straight up into the plate.
     head = heads(1, 1)
     side.contact("via1", end_contact(head))
     side.via("via2", head.cx, head.cy)
-    common = Box(max(bottom_plate.x1, ghost.x1), bottom_plate.y1, min(bottom_plate.x2, ghost.x2), bottom_plate.y2)
-    riser_x = min(max(head.cx, common.x1 + WIRE // 2), common.x2 - WIRE // 2)
+    lowest = capacitors[GAINS[0]]
+    riser_x = min(max(head.cx, lowest.common.x1 + WIRE // 2), lowest.common.x2 - WIRE // 2)
     wire(side, "m3", head.cx, head.cy, riser_x, head.cy, WIRE)
-    wire(side, "m3", riser_x, head.cy, riser_x, common.y1 + WIRE, WIRE)
-    output = side.paint("m3", Box(edge, common.cy - WIRE, common.x1 + WIRE, common.cy + WIRE))
+    wire(side, "m3", riser_x, head.cy, riser_x, lowest.common.y1 + WIRE, WIRE)
+    output = side.paint("m3", Box(edge, lowest.common.cy - WIRE, lowest.common.x1 + WIRE, lowest.common.cy + WIRE))
     side.port(f"O{s.upper()}", "m3", Box(edge, output.y1, edge + PORT, output.y2))
 
-    # BP: the bottom end's head out to the edge on metal3, C_F's top plate down to it on metal4
+    # BP: the bottom end's head out to the edge on metal3, and up its spine
     head = heads(count, 0)
     current = Box(head.x1 + CURRENT_INSET, head.y1 + CURRENT_INSET, head.x1 + CURRENT_INSET + CUT_VIA1,
                   head.y2 - CURRENT_INSET)
     side.contact("via1", current)
     side.via("via2", current.cx, head.cy)
     wire(side, "m3", edge + WIRE // 2, head.cy, current.cx, head.cy, WIRE)
-    strap_x = top_plate.x1 + WIRE
-    side.via("via3", strap_x, head.cy)
-    wire(side, "m4", strap_x, head.cy, strap_x, top_plate.y1 + WIRE, WIRE)
+    side.via("via3", spines[nets[-1]], head.cy)
     side.port(f"B{s.upper()}", "m3", Box(edge, head.cy - WIRE // 2, edge + PORT, head.cy + WIRE // 2))
+    origins = {nets[-1]: head.cy}
+
+    # the taps of settings 3 and 4: a via stack on the middle of each joint's bridge, out to a spine on metal3 under
+    # the other spine, or else straight up on metal4 over the capacitors whose top plate it is
+    for gain in GAINS[:-1]:
+        end = 0 if gain % 2 else 1
+        outer, inner = heads(gain + 1, end), heads(gain, end)
+        x = (outer.x2 + inner.x1) // 2
+        y = outer.y1 + BRIDGE // 2 if end == 0 else outer.y2 - BRIDGE // 2
+        side.via("via1", x, y)
+        side.via("via2", x, y)
+        if nets[gain] in spines:
+            wire(side, "m3", x, y, spines[nets[gain]], y, WIRE)
+            side.via("via3", spines[nets[gain]], y)
+            origins[nets[gain]] = y
+        else:
+            owned = [one for one in capacitors.values() if one.top_net == nets[gain]]
+            if any(not one.top.x1 + WIRE // 2 <= x <= one.top.x2 - WIRE // 2 for one in owned):
+                raise LayoutError(f"{cell.name}: a top plate on {nets[gain]} is too narrow to lie over its tap")
+            side.via("via3", x, y)
+            wire(side, "m4", x, y, x, max(one.top.y1 for one in owned) + WIRE, WIRE)
+
+    # the spines, each with a metal3 stub into the bottom plates on its net and a metal4 jog under the top plates
+    for net, x in spines.items():
+        ends = [origins[net]]
+        for one in capacitors.values():
+            if one.bottom_net == net:
+                side.via("via3", x, one.common.cy)
+                wire(side, "m3", x, one.common.cy, one.common.x1 + WIRE, one.common.cy, WIRE)
+                ends.append(one.common.cy)
+            if one.top_net == net:
+                jog = one.bottom.y1 - STACK_GAP // 2
+                wire(side, "m4", x, jog, one.top.x1 + WIRE, jog, WIRE)
+                wire(side, "m4", one.top.x1 + WIRE, jog, one.top.x1 + WIRE, one.top.y1 + WIRE, WIRE)
+                ends.append(jog)
+        wire(side, "m4", x, min(ends), x, max(ends), JUMPER)
 
     # Kelvin taps: down from their heads, across the gap between the rings at a level each, down to the drains;
     # left-going taps jog higher the further left they start, right-going ones the further right
@@ -415,12 +494,14 @@ def gain_layout(sizes=GainSizes(), cache=None, name="lc_gain"):
     check(sizes)
     cell = Cell(name, **({"cache": cache} if cache else {}))
     floor = len(GAINS) * TRACK_PITCH + TRACK_GAP
-    column = draw_column(cell, sizes, floor)
 
-    # the p side's extent from a trial drawing, so that its rings keep SIDE_GAP from the column's
+    # the p side's extent from a trial drawing, so that its rings keep SIDE_GAP from the column's and the column's
+    # spines reach above them
     trial = Cell(f"{name}_side", cache=cell.cache)
     bands = draw_side(trial, sizes, Side(trial, "p", 0, 0), floor)
     right = max(band_list[3].x2 for band_list in bands)
+    top = max(band_list[1].y2 for band_list in bands)
+    column = draw_column(cell, sizes, floor, top)
     dx = column.ring.x1 - TAP_BAND - SIDE_GAP - right
     for side in SIDES:
         draw_side(cell, sizes, Side(cell, side, column.axis, dx), floor, column)

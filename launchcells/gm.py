@@ -39,6 +39,12 @@ class GmSizes:
     # these high-impedance gates, which otherwise leave a 0.1 % tail on the step response at gain 5.
     bias_cap: Size = Size(10, 10, m=5)
 
+    # MOS capacitor from IBIAS to AVDD. A step moves both follower sources, which couple into IBIAS through the I_SF
+    # devices and their wiring, and with the 50 uA diode alone the disturbance stretched the extracted step to 20 ns.
+    # Below about 20 pF the capacitor slows that tail without holding it inside the 0.1 % band. IBIAS lies 0.8 V
+    # below AVDD, where only the low-threshold device is well inverted.
+    bypass: Size = Size(25, 4, 4, m=10, device=LVT)
+
     # output mirror with its low-voltage cascode
     mirror: Size = Size(12.5, 1, 2, device=LVT)
     pcascode: Size = Size(10, 0.5, device=LVT)
@@ -97,6 +103,7 @@ def gm_schematic(sizes=GmSizes(), name="lc_gm"):
     degeneration(cell, "rbs", "rbs", sizes.bias_strips, False, sizes)
     mos(cell, "mcn", "n", vss, "vbn", vss, vss, sizes.bias_cap)
     mos(cell, "mcc", "n", vss, "vbnc", vss, vss, sizes.bias_cap)
+    mos(cell, "mci", "p", vdd, "IBIAS", vdd, vdd, sizes.bypass)
 
     # followers and R_D: INN drives half A, whose current the mirror returns to OUT
     cell.instance("pair", pair_schematic(sizes.pair),

@@ -37,6 +37,8 @@ def check(sizes):
         raise LayoutError(f"the {sizes.sources} source units of each half do not split into {SOURCE_PARTS} parts")
     if sizes.sinks % SINK_PARTS:
         raise LayoutError(f"the {sizes.sinks} sink units of each half do not split into {SINK_PARTS} parts")
+    if sizes.bypass.m % 2:
+        raise LayoutError(f"the {sizes.bypass.m} parts of the IBIAS capacitor do not split into two rows")
 
 
 def source_rows(sizes):
@@ -121,6 +123,15 @@ def capacitor_row(sizes):
     cap = replace(sizes.bias_cap, nf=sizes.bias_cap.m, m=1)
     return [Part("mcn", model(cap, "n"), cap, "VSS", "vbn", "VSS", "xmcn"),
             Part("mcc", model(cap, "n"), cap, "VSS", "vbnc", "VSS", "xmcc")]
+
+
+def bypass_rows(sizes):
+    """The MOS capacitor on IBIAS in two rows of equal parts, each in a ring of its own for the latch-up reach."""
+    part = replace(sizes.bypass, m=1)
+    parts = [Part(f"mci{index}", model(part, "p"), part, "AVDD", "IBIAS", "AVDD", "xmci", share=1 / sizes.bypass.m)
+             for index in range(1, sizes.bypass.m + 1)]
+    half = len(parts) // 2
+    return [parts[:half], parts[half:]]
 
 
 def strings(sizes):
@@ -294,6 +305,8 @@ def gm_layout(sizes=GmSizes(), cache=None, name="lc_gm"):
     y = max(pair_zone.y2, sides[1].y2) + ROW_GAP + RING_CLEARANCE
 
     ring_of("n", "AVDD", source_rows(sizes), shielded)
+    for row in bypass_rows(sizes):
+        ring_of("n", "AVDD", [row])
 
     for row, channel in zip(rows, channels):
         for riser in row.risers:

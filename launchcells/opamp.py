@@ -20,38 +20,41 @@ THIN = {"p": "pfet_01v8", "n": "nfet_01v8"}
 class OpampSizes:
     # input pair and its tail
     pair: Size = Size(8, 0.15, 4)
-    tail: Size = Size(8, 1, 12)
+    tail: Size = Size(12, 0.7, 8)
 
     # summing circuit: top sources, PMOS and NMOS cascodes, bottom mirror
-    source: Size = Size(6, 0.5, 13)
-    pcascode: Size = Size(5, 0.15, 8)
-    ncascode: Size = Size(4, 0.25, 2)
-    sink: Size = Size(4, 0.5, 3)
+    source: Size = Size(13, 0.4, 5, m=2)
+    pcascode: Size = Size(12.5, 0.3, 8)
+    ncascode: Size = Size(12, 0.25, 4)
+    sink: Size = Size(10.4, 0.3, 3)
 
     # floating sources of both branches
-    float_p: Size = Size(2, 0.35, 3, device="pfet_01v8_lvt")
-    float_n: Size = Size(1, 0.25, 3)
+    float_p: Size = Size(10.5, 0.35, 2, device="pfet_01v8_lvt")
+    float_n: Size = Size(7.5, 0.25, 2)
 
     # class-AB output
-    out_p: Size = Size(8.5, 0.35, 10, device="pfet_01v8_lvt")
+    out_p: Size = Size(5, 0.35, 10, device="pfet_01v8_lvt")
     # ten fingers, so that each of the five drain straps carries 0.5 mA of the held 2.5 mA
     out_n: Size = Size(3, 0.15, 10)
 
     # replica diode stacks at the current density of the output and floating devices
-    replica_out_p: Size = Size(2.5, 0.35, device="pfet_01v8_lvt")
-    replica_out_n: Size = Size(0.88, 0.15)
-    replica_float_p: Size = Size(2, 0.35, device="pfet_01v8_lvt")
-    replica_float_n: Size = Size(1, 0.25)
+    replica_out_p: Size = Size(4.4, 0.35, device="pfet_01v8_lvt")
+    replica_out_n: Size = Size(2.64, 0.15)
+    replica_float_p: Size = Size(6, 0.35, device="pfet_01v8_lvt")
+    replica_float_n: Size = Size(3, 0.25)
 
     # bias generation from the IBIAS input
-    bias_p: Size = Size(4, 0.5)
-    bias_n: Size = Size(4, 1)
-    bias_pcascode: Size = Size(0.42, 0.25)
-    bias_ncascode: Size = Size(0.5, 1)
+    bias_p: Size = Size(2.8, 0.4)
+    bias_n: Size = Size(4, 0.7)
+    bias_pcascode: Size = Size(2.75, 0.5)
+    bias_ncascode: Size = Size(1, 1)
+    # sources and sinks that feed the cascode and floating gates' diodes
+    bias_p_branch: Size = Size(8.4, 0.4)
+    bias_n_branch: Size = Size(12, 0.7)
 
     # split compensation: square MiM sides in um, from OUT to the PMOS and the NMOS cascode source
-    cc1: float = 8.0
-    cc2: float = 21.0
+    cc1: float = 6.0
+    cc2: float = 27.5
 
 
 OPAMP_PORTS = ("INP", "INM", "OUT", "IBIAS", "PD", "AVDD", "VSS")
@@ -74,16 +77,16 @@ def opamp_schematic(sizes=OpampSizes(), name="lc_opamp"):
     mos(cell, "mb0", pfet, "IBIAS", "IBIAS", vdd, vdd, sizes.bias_p)
     mos(cell, "mb1", pfet, "vbn", "IBIAS", vdd, vdd, sizes.bias_p)
     mos(cell, "mb2", nfet, "vbn", "vbn", vss, vss, sizes.bias_n)
-    mos(cell, "mb3", nfet, "vbpc", "vbn", vss, vss, sizes.bias_n)
+    mos(cell, "mb3", nfet, "vbpc", "vbn", vss, vss, sizes.bias_n_branch)
     mos(cell, "mb4", pfet, "vbpc", "vbpc", vdd, vdd, sizes.bias_pcascode)
-    mos(cell, "mb5", pfet, "vbnc", "IBIAS", vdd, vdd, sizes.bias_p)
+    mos(cell, "mb5", pfet, "vbnc", "IBIAS", vdd, vdd, sizes.bias_p_branch)
     mos(cell, "mb6", nfet, "vbnc", "vbnc", vss, vss, sizes.bias_ncascode)
 
     # replica stacks of the floating class-AB control
     mos(cell, "mr1", pfet, "rp", "rp", vdd, vdd, sizes.replica_out_p)
     mos(cell, "mr2", pfet, "vfp", "vfp", "rp", vdd, sizes.replica_float_p)
-    mos(cell, "mr3", nfet, "vfp", "vbn", vss, vss, sizes.bias_n)
-    mos(cell, "mr4", pfet, "vfn", "IBIAS", vdd, vdd, sizes.bias_p)
+    mos(cell, "mr3", nfet, "vfp", "vbn", vss, vss, sizes.bias_n_branch)
+    mos(cell, "mr4", pfet, "vfn", "IBIAS", vdd, vdd, sizes.bias_p_branch)
     mos(cell, "mr5", nfet, "vfn", "vfn", "rn", vss, sizes.replica_float_n)
     mos(cell, "mr6", nfet, "rn", "rn", vss, vss, sizes.replica_out_n)
 

@@ -2,7 +2,7 @@ from dataclasses import replace
 
 from .floorplan import (CHANNEL_GAP, JUMPER, JUMPER_PITCH, RISER, TRACK, TRACK_SPACING, Channel, Part, draw_row, jumper,
                         label_tracks, nets_of, packed_jumpers, ring_rows, spans_of)
-from .magic import Box, Cell, bounding
+from .magic import Box, Cell, LayoutError, bounding, snap
 from .opamp import THIN, OpampSizes, Size
 from .rings import RING_CLEARANCE, TAP_BAND, draw_ring
 
@@ -41,12 +41,24 @@ def groups_of(sizes):
 
     pair, cascode_n, cascode_p, tail = (units("m1", sizes.pair, 2), units("m11", sizes.ncascode, 2),
                                         units("m7", sizes.pcascode, 2), units("mt", sizes.tail, 2))
+    # top sources of two devices each are drawn as four parts, common-centroid
+    source = replace(sizes.source, m=1)
+    if sizes.source.m == 1:
+        sources = [part("m5", p, source, "fa", "IBIAS", "AVDD"), part("m6", p, source, "fb", "IBIAS", "AVDD")]
+    elif sizes.source.m == 2:
+        sources = [part("m5a", p, source, "fa", "IBIAS", "AVDD", owner="xm5", share=0.5),
+                   part("m6a", p, source, "fb", "IBIAS", "AVDD", owner="xm6", share=0.5),
+                   part("m6b", p, source, "fb", "IBIAS", "AVDD", owner="xm6", share=0.5),
+                   part("m5b", p, source, "fa", "IBIAS", "AVDD", owner="xm5", share=0.5)]
+    else:
+        raise LayoutError(f"source: m = {sizes.source.m}, and the top sources are drawn as one or two devices")
+
     rows = [
         ("p", "VSS", [
             dummy("dn1", n, sizes.bias_n, "VSS"),
             part("mb2", n, sizes.bias_n, "vbn", "vbn", "VSS"),
-            part("mb3", n, sizes.bias_n, "vbpc", "vbn", "VSS"),
-            part("mr3", n, sizes.bias_n, "vfp", "vbn", "VSS"),
+            part("mb3", n, sizes.bias_n_branch, "vbpc", "vbn", "VSS"),
+            part("mr3", n, sizes.bias_n_branch, "vfp", "vbn", "VSS"),
             dummy("dn2", n, sizes.bias_n, "VSS"),
             part("mb6", n, sizes.bias_ncascode, "vbnc", "vbnc", "VSS"),
             part("mndi", n, switch_n, "pdb", "PD", "VSS"),
@@ -106,18 +118,13 @@ def groups_of(sizes):
             part("m7b", p, cascode_p, "ca", "vbpc", "fa", owner="xm7", share=0.5),
             dummy("dq2", p, cascode_p, "AVDD"),
         ]),
-        ("n", "AVDD", [
-            dummy("ds1", p, sizes.source, "AVDD"),
-            part("m5", p, sizes.source, "fa", "IBIAS", "AVDD"),
-            part("m6", p, sizes.source, "fb", "IBIAS", "AVDD"),
-            dummy("ds2", p, sizes.source, "AVDD"),
-        ]),
+        ("n", "AVDD", [dummy("ds1", p, source, "AVDD"), *sources, dummy("ds2", p, source, "AVDD")]),
         ("n", "AVDD", [
             dummy("db1", p, sizes.bias_p, "AVDD"),
             part("mb0", p, sizes.bias_p, "IBIAS", "IBIAS", "AVDD"),
             part("mb1", p, sizes.bias_p, "vbn", "IBIAS", "AVDD"),
-            part("mb5", p, sizes.bias_p, "vbnc", "IBIAS", "AVDD"),
-            part("mr4", p, sizes.bias_p, "vfn", "IBIAS", "AVDD"),
+            part("mb5", p, sizes.bias_p_branch, "vbnc", "IBIAS", "AVDD"),
+            part("mr4", p, sizes.bias_p_branch, "vfn", "IBIAS", "AVDD"),
             dummy("db2", p, sizes.bias_p, "AVDD"),
             part("mb4", p, sizes.bias_pcascode, "vbpc", "vbpc", "AVDD"),
             part("mpdi", p, switch_p, "pdb", "PD", "AVDD"),
@@ -206,7 +213,7 @@ def opamp_layout(sizes=OpampSizes(), cache=None, name="lc_opamp"):
     inner = bounding([big.box, small.box]).grown(RING_CLEARANCE)
     sides = draw_ring(cell, inner, "p")
     row_ring = pair_row.inner
-    tie = (max(inner.y1, row_ring.y1) + min(inner.y2, row_ring.y2)) // 2
+    tie = snap((max(inner.y1, row_ring.y1) + min(inner.y2, row_ring.y2)) // 2)
     cell.paint("m1", Box(sides[3].x1, tie - TAP_BAND // 2, row_ring.x1 - TAP_BAND // 2, tie + TAP_BAND // 2))
 
     # ports at the top of their jumpers, and the inner nets that benches probe

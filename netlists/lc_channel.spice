@@ -55,6 +55,7 @@ Xrbs10 rbs_9 rbs_10 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
 Xrbs11 rbs_10 VSS VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
 Xmcn VSS vbn VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 m=5
 Xmcc VSS vbnc VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 m=5
+Xmci AVDD IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8_lvt W=100 L=4 nf=4 m=10
 Xpair INN INP sa sb da db AVDD lc_pair
 Xmsa sa IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 m=50
 Xmsb sb IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 m=50
@@ -85,38 +86,38 @@ Xmpd5 vbnc PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 m=1
 .subckt lc_opamp INP INM OUT IBIAS PD AVDD VSS
 Xmpdi pdb PD AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 m=1
 Xmndi pdb PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 m=1
-Xmb0 IBIAS IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 m=1
-Xmb1 vbn IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 m=1
-Xmb2 vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 m=1
-Xmb3 vbpc vbn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 m=1
-Xmb4 vbpc vbpc AVDD AVDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 nf=1 m=1
-Xmb5 vbnc IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 m=1
-Xmb6 vbnc vbnc VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=1 nf=1 m=1
-Xmr1 rp rp AVDD AVDD sky130_fd_pr__pfet_01v8_lvt W=2.5 L=0.35 nf=1 m=1
-Xmr2 vfp vfp rp AVDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 m=1
-Xmr3 vfp vbn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 m=1
-Xmr4 vfn IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 m=1
-Xmr5 vfn vfn rn VSS sky130_fd_pr__nfet_01v8 W=1 L=0.25 nf=1 m=1
-Xmr6 rn rn VSS VSS sky130_fd_pr__nfet_01v8 W=0.88 L=0.15 nf=1 m=1
-Xmt tail vbn VSS VSS sky130_fd_pr__nfet_01v8 W=96 L=1 nf=12 m=1
+Xmb0 IBIAS IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=2.8 L=0.4 nf=1 m=1
+Xmb1 vbn IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=2.8 L=0.4 nf=1 m=1
+Xmb2 vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.7 nf=1 m=1
+Xmb3 vbpc vbn VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.7 nf=1 m=1
+Xmb4 vbpc vbpc AVDD AVDD sky130_fd_pr__pfet_01v8 W=2.75 L=0.5 nf=1 m=1
+Xmb5 vbnc IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=8.4 L=0.4 nf=1 m=1
+Xmb6 vbnc vbnc VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 m=1
+Xmr1 rp rp AVDD AVDD sky130_fd_pr__pfet_01v8_lvt W=4.4 L=0.35 nf=1 m=1
+Xmr2 vfp vfp rp AVDD sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 m=1
+Xmr3 vfp vbn VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.7 nf=1 m=1
+Xmr4 vfn IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=8.4 L=0.4 nf=1 m=1
+Xmr5 vfn vfn rn VSS sky130_fd_pr__nfet_01v8 W=3 L=0.25 nf=1 m=1
+Xmr6 rn rn VSS VSS sky130_fd_pr__nfet_01v8 W=2.64 L=0.15 nf=1 m=1
+Xmt tail vbn VSS VSS sky130_fd_pr__nfet_01v8 W=96 L=0.7 nf=8 m=1
 Xm1 fa INM tail VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=4 m=1
 Xm2 fb INP tail VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=4 m=1
-Xm5 fa IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=78 L=0.5 nf=13 m=1
-Xm6 fb IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=78 L=0.5 nf=13 m=1
-Xm7 ca vbpc fa AVDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 m=1
-Xm8 gp vbpc fb AVDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 m=1
-Xm9 sa da VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=3 m=1
-Xm10 sb da VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=3 m=1
-Xm11 da vbnc sa VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 nf=2 m=1
-Xm12 gn vbnc sb VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 nf=2 m=1
-Xmfp da vfp ca AVDD sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=3 m=1
-Xmfn ca vfn da VSS sky130_fd_pr__nfet_01v8 W=3 L=0.25 nf=3 m=1
-Xmabp gn vfp gp AVDD sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=3 m=1
-Xmabn gp vfn gn VSS sky130_fd_pr__nfet_01v8 W=3 L=0.25 nf=3 m=1
-Xmop OUT gp AVDD AVDD sky130_fd_pr__pfet_01v8_lvt W=85 L=0.35 nf=10 m=1
+Xm5 fa IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=65 L=0.4 nf=5 m=2
+Xm6 fb IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=65 L=0.4 nf=5 m=2
+Xm7 ca vbpc fa AVDD sky130_fd_pr__pfet_01v8 W=100 L=0.3 nf=8 m=1
+Xm8 gp vbpc fb AVDD sky130_fd_pr__pfet_01v8 W=100 L=0.3 nf=8 m=1
+Xm9 sa da VSS VSS sky130_fd_pr__nfet_01v8 W=31.2 L=0.3 nf=3 m=1
+Xm10 sb da VSS VSS sky130_fd_pr__nfet_01v8 W=31.2 L=0.3 nf=3 m=1
+Xm11 da vbnc sa VSS sky130_fd_pr__nfet_01v8 W=48 L=0.25 nf=4 m=1
+Xm12 gn vbnc sb VSS sky130_fd_pr__nfet_01v8 W=48 L=0.25 nf=4 m=1
+Xmfp da vfp ca AVDD sky130_fd_pr__pfet_01v8_lvt W=21 L=0.35 nf=2 m=1
+Xmfn ca vfn da VSS sky130_fd_pr__nfet_01v8 W=15 L=0.25 nf=2 m=1
+Xmabp gn vfp gp AVDD sky130_fd_pr__pfet_01v8_lvt W=21 L=0.35 nf=2 m=1
+Xmabn gp vfn gn VSS sky130_fd_pr__nfet_01v8 W=15 L=0.25 nf=2 m=1
+Xmop OUT gp AVDD AVDD sky130_fd_pr__pfet_01v8_lvt W=50 L=0.35 nf=10 m=1
 Xmon OUT gn VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=0.15 nf=10 m=1
-Xcc1 fb OUT sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1
-Xcc2 sb OUT sky130_fd_pr__cap_mim_m3_1 W=21 L=21 MF=1
+Xcc1 fb OUT sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1
+Xcc2 sb OUT sky130_fd_pr__cap_mim_m3_1 W=27.5 L=27.5 MF=1
 Xmpd1 IBIAS pdb AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 m=1
 Xmpd2 vbpc pdb AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 m=1
 Xmpd3 vfp pdb AVDD AVDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 m=1
@@ -154,7 +155,9 @@ Xrfp2 tp1 tp2 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
 Xrfp3 tp2 tp3 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
 Xrfp4 tp3 tp4 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
 Xrfp5 tp4 BP VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
-Xcfp BP OP sky130_fd_pr__cap_mim_m3_1 W=13 L=13 MF=1
+Xcfp3 tp3 OP sky130_fd_pr__cap_mim_m3_1 W=17.26 L=17.26 MF=1
+Xcfp4 tp3 tp4 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+Xcfp5 tp4 BP sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 Xmswp3 tp3 sel3 INMP VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1
 Xmswp4 tp4 sel4 INMP VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1
 Xmswp5 BP sel5 INMP VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1
@@ -163,7 +166,9 @@ Xrfn2 tn1 tn2 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
 Xrfn3 tn2 tn3 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
 Xrfn4 tn3 tn4 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
 Xrfn5 tn4 BN VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
-Xcfn BN ON sky130_fd_pr__cap_mim_m3_1 W=13 L=13 MF=1
+Xcfn3 tn3 ON sky130_fd_pr__cap_mim_m3_1 W=17.26 L=17.26 MF=1
+Xcfn4 tn3 tn4 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+Xcfn5 tn4 BN sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 Xmswn3 tn3 sel3 INMN VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1
 Xmswn4 tn4 sel4 INMN VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1
 Xmswn5 BN sel5 INMN VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1

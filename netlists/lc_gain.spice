@@ -13,7 +13,9 @@ Xrfp2 tp1 tp2 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
 Xrfp3 tp2 tp3 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
 Xrfp4 tp3 tp4 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
 Xrfp5 tp4 BP VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
-Xcfp BP OP sky130_fd_pr__cap_mim_m3_1 W=13 L=13 MF=1
+Xcfp3 tp3 OP sky130_fd_pr__cap_mim_m3_1 W=17.26 L=17.26 MF=1
+Xcfp4 tp3 tp4 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+Xcfp5 tp4 BP sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 Xmswp3 tp3 sel3 INMP VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1
 Xmswp4 tp4 sel4 INMP VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1
 Xmswp5 BP sel5 INMP VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1
@@ -22,7 +24,9 @@ Xrfn2 tn1 tn2 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
 Xrfn3 tn2 tn3 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
 Xrfn4 tn3 tn4 VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
 Xrfn5 tn4 BN VSS sky130_fd_pr__res_high_po_1p41 L=2.95 mult=1
-Xcfn BN ON sky130_fd_pr__cap_mim_m3_1 W=13 L=13 MF=1
+Xcfn3 tn3 ON sky130_fd_pr__cap_mim_m3_1 W=17.26 L=17.26 MF=1
+Xcfn4 tn3 tn4 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+Xcfn5 tn4 BN sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
 Xmswn3 tn3 sel3 INMN VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1
 Xmswn4 tn4 sel4 INMN VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1
 Xmswn5 BN sel5 INMN VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=1 m=1

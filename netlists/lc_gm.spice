@@ -49,6 +49,7 @@ Xrbs10 rbs_9 rbs_10 VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
 Xrbs11 rbs_10 VSS VSS sky130_fd_pr__res_high_po_1p41 L=9 mult=1
 Xmcn VSS vbn VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 m=5
 Xmcc VSS vbnc VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 m=5
+Xmci AVDD IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8_lvt W=100 L=4 nf=4 m=10
 Xpair INN INP sa sb da db AVDD lc_pair
 Xmsa sa IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 m=50
 Xmsb sb IBIAS AVDD AVDD sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 m=50

@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from launchcells import analysis
-from launchcells.analysis import AGREEMENT, AnalysisError, Amplifier, Half, analyse, read_log, read_noise
+from launchcells.analysis import (AGREEMENT, LOOP_LEAST_DB, AnalysisError, Amplifier, Half, analyse, read_log,
+                                  read_loop, read_noise)
 
 CASES = Path(__file__).parent / "cases" / "analysis"
 TEMPS = {"tt": 27, "ss_hot": 85}
@@ -48,20 +49,35 @@ def noise_text(values=(95.0, 93.0, 92.0)):
     return "".join(f"gain setting {setting}\nnoise_uv = {value:.6e}\n" for setting, value in zip((3, 4, 5), values))
 
 
-def hand_gains(text, tmp_path):
+def loop_text(decibels=60.0, degrees=-3.0, changes=None):
+    """A loop run's figures, every mode and setting at the same loop gain unless changes names one."""
+    changes = changes or {}
+    lines = []
+    for mode in ("dm", "cm"):
+        for setting in (3, 4, 5):
+            db, deg = changes.get((mode, setting), (decibels, degrees))
+            lines += [f"loop_{mode}_db_{setting} = {db:.10e}", f"loop_{mode}_deg_{setting} = {deg:.10e}"]
+    return "\n".join(lines) + "\n"
+
+
+def hand_gains(text, tmp_path, loop=loop_text()):
     (tmp_path / "probe.log").write_text(text)
+    (tmp_path / "probe_loop.log").write_text(loop)
     level = read_log(tmp_path / "probe.log", 27)[0]
-    return {setting: level.gain(setting) for setting in (3, 4, 5)}
+    loops = read_loop(tmp_path / "probe_loop.log")
+    return {setting: level.gain(setting, loop=loops["dm", setting]) for setting in (3, 4, 5)}
 
 
 def write_runs(tmp_path, corners):
-    """gm_op and noise run folders, one subfolder a corner, from {corner: (log text, noise text)}."""
-    for corner, (gm_text, noise) in corners.items():
-        for bench, text in (("gm_op", gm_text), ("noise", noise)):
+    """gm_op, noise and loop run folders, one subfolder a corner, from {corner: (log text, noise text)} or
+    {corner: (log text, noise text, loop text)}."""
+    for corner, texts in corners.items():
+        gm_text, noise, loop = (*texts, loop_text())[:3]
+        for bench, text in (("gm_op", gm_text), ("noise", noise), ("loop", loop)):
             folder = tmp_path / bench / corner
             folder.mkdir(parents=True, exist_ok=True)
             (folder / "run.log").write_text(text)
-    return tmp_path / "gm_op", tmp_path / "noise"
+    return tmp_path / "gm_op", tmp_path / "noise", tmp_path / "loop"
 
 
 def matching_text(tmp_path, error, **changes):
@@ -101,7 +117,7 @@ def test_drain_feedback_by_hand():
 def test_far_end_gain_by_hand(tmp_path):
     # 2·G_m·R_F over the back-terminations into 100 ohm, R_F being the segments above the tap
     text = level_text(0.4, {3: 1, 4: 1, 5: 1}, segment=900.0, back=520.0)
-    gains = hand_gains(text, tmp_path)
+    gains = hand_gains(text, tmp_path, loop=loop_text(decibels=400.0, degrees=0.0))
     gm = read_log(tmp_path / "probe.log", 27)[0].amplifiers["p"].transconductance()
     for setting in (3, 4, 5):
         assert gains[setting] == pytest.approx(2 * gm * 900 * setting * 100 / (100 + 2 * 52), rel=1e-9)
@@ -119,10 +135,10 @@ def test_output_sense_follows_inp():
                                           (-AGREEMENT * 0.98, False), (-AGREEMENT * 1.02, True)],
                          ids=["inside-high", "past-high", "inside-low", "past-low"])
 def test_agreement_limit(tmp_path, error, fails):
-    gm_runs, noise_runs = write_runs(tmp_path, {
+    gm_runs, noise_runs, loop_runs = write_runs(tmp_path, {
         "tt": (matching_text(tmp_path, 0.01), noise_text()),
         "ss_hot": (matching_text(tmp_path, error), noise_text())})
-    results, failures = analyse(gm_runs, noise_runs, TEMPS, 150, out=lambda *_: None)
+    results, failures = analyse(gm_runs, noise_runs, loop_runs, TEMPS, 150, out=lambda *_: None)
 
     assert bool(failures) == fails
     assert results[1].worst_error == pytest.approx(error, rel=1e-6)
@@ -131,11 +147,11 @@ def test_agreement_limit(tmp_path, error, fails):
 @pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")], ids=["worse-last", "worse-first"])
 def test_worse_corner_is_reported_in_either_order(tmp_path, order):
     errors = {"tt": 0.02, "ss_hot": -0.04}
-    gm_runs, noise_runs = write_runs(tmp_path, {corner: (matching_text(tmp_path, errors[corner]), noise_text())
+    gm_runs, noise_runs, loop_runs = write_runs(tmp_path, {corner: (matching_text(tmp_path, errors[corner]), noise_text())
                                                 for corner in order})
     printed = []
     temps = {corner: TEMPS[corner] for corner in order}
-    results, failures = analyse(gm_runs, noise_runs, temps, 150, out=printed.append)
+    results, failures = analyse(gm_runs, noise_runs, loop_runs, temps, 150, out=printed.append)
 
     assert not failures
     assert max(results, key=lambda one: abs(one.worst_error)).corner == "ss_hot"
@@ -146,10 +162,71 @@ def test_worse_level_and_setting_within_a_corner(tmp_path):
     # two levels whose simulated gains miss by different amounts; the larger miss is the corner's figure
     first = matching_text(tmp_path, 0.01)
     second = matching_text(tmp_path, 0.03).replace("input level 0.4 V", "input level 0.5 V")
-    gm_runs, noise_runs = write_runs(tmp_path, {"tt": (second + first, noise_text())})
-    results, _failures = analyse(gm_runs, noise_runs, {"tt": 27}, 150, out=lambda *_: None)
+    gm_runs, noise_runs, loop_runs = write_runs(tmp_path, {"tt": (second + first, noise_text())})
+    results, _failures = analyse(gm_runs, noise_runs, loop_runs, {"tt": 27}, 150, out=lambda *_: None)
     assert results[0].worst_error == pytest.approx(0.03, rel=1e-6)
     assert results[0].worst_at.startswith("0.50 V")
+
+
+# the op amp's loop gain in place
+
+def test_loop_gain_lowers_the_gain_by_hand(tmp_path):
+    # T = 100 at 0 degrees leaves 100/101 of the transresistance
+    text = level_text(0.4, {3: 1, 4: 1, 5: 1})
+    ideal = hand_gains(text, tmp_path, loop=loop_text(decibels=400.0, degrees=0.0))
+    finite = hand_gains(text, tmp_path, loop=loop_text(decibels=40.0, degrees=0.0))
+    for setting in (3, 4, 5):
+        assert finite[setting] / ideal[setting] == pytest.approx(100 / 101, rel=1e-9)
+
+
+def test_loop_gain_phase_counts(tmp_path):
+    # T = 10 at -90 degrees: |T / (1 + T)| = 10 / sqrt(101)
+    text = level_text(0.4, {3: 1, 4: 1, 5: 1})
+    ideal = hand_gains(text, tmp_path, loop=loop_text(decibels=400.0, degrees=0.0))
+    finite = hand_gains(text, tmp_path, loop=loop_text(decibels=20.0, degrees=-90.0))
+    assert finite[4] / ideal[4] == pytest.approx(10 / math.sqrt(101), rel=1e-9)
+
+
+@pytest.mark.parametrize("decibels, fails", [(LOOP_LEAST_DB + 0.01, False), (LOOP_LEAST_DB - 0.01, True)],
+                         ids=["inside", "past"])
+@pytest.mark.parametrize("mode", ["dm", "cm"])
+def test_loop_gain_limit(tmp_path, decibels, fails, mode):
+    loop = loop_text(changes={(mode, 3): (decibels, -2.0)})
+    gm_runs, noise_runs, loop_runs = write_runs(tmp_path, {"tt": (matching_text(tmp_path, 0.0), noise_text(), loop)})
+    results, failures = analyse(gm_runs, noise_runs, loop_runs, {"tt": 27}, 150, out=lambda *_: None)
+    assert results[0].loop_db == pytest.approx(decibels, abs=1e-9)
+    assert any("loop gain in place" in one for one in failures) == fails
+
+
+@pytest.mark.parametrize("order", [((40.5, 45.0), "differential mode, gain setting 5"),
+                                   ((45.0, 40.5), "common mode, gain setting 3")], ids=["dm-least", "cm-least"])
+def test_least_loop_gain_is_reported_in_either_order(tmp_path, order):
+    (dm, cm), where = order
+    loop = loop_text(changes={("dm", 5): (dm, -2.0), ("cm", 3): (cm, -2.0)})
+    gm_runs, noise_runs, loop_runs = write_runs(tmp_path, {"tt": (matching_text(tmp_path, 0.0), noise_text(), loop)})
+    results, failures = analyse(gm_runs, noise_runs, loop_runs, {"tt": 27}, 150, out=lambda *_: None)
+    assert not failures
+    assert results[0].loop_db == pytest.approx(40.5, abs=1e-9)
+    assert results[0].loop_at == where
+
+
+@pytest.mark.parametrize("change", [lambda text: text.replace("loop_dm_db_4", "loop_xx_db_4"),
+                                    lambda text: text.replace("loop_cm_deg_5 = ", "loop_cm_deg_5 = nan"),
+                                    lambda text: text + "loop_dm_db_3 = 50\n",
+                                    lambda text: text + "Error: no convergence\n",
+                                    lambda text: ""],
+                         ids=["missing", "not-a-number", "twice", "ngspice-error", "empty"])
+def test_garbled_loop_log_fails(tmp_path, change):
+    (tmp_path / "run.log").write_text(change(loop_text()))
+    with pytest.raises(AnalysisError):
+        read_loop(tmp_path / "run.log")
+
+
+def test_missing_loop_run_fails(tmp_path):
+    gm_runs, noise_runs, loop_runs = write_runs(tmp_path, {"tt": (matching_text(tmp_path, 0.0), noise_text())})
+    (loop_runs / "tt" / "run.log").unlink()
+    with pytest.raises(AnalysisError, match="cannot be read"):
+        analyse(gm_runs, noise_runs, loop_runs, {"tt": 27}, 150, out=lambda *_: None)
 
 
 # noise with the pass gates' 4kT/g_ds
@@ -164,9 +241,9 @@ def test_pass_gate_noise_by_hand():
 @pytest.mark.parametrize("simulated, fails", [(149.0, False), (149.5, True)], ids=["inside", "past"])
 def test_noise_limit_holds_with_the_pass_gates(tmp_path, simulated, fails):
     # 50 ohm gates add about 12.9 uV, which takes 149.5 uV past 150 uV and leaves 149.0 uV at 149.56
-    gm_runs, noise_runs = write_runs(tmp_path, {"tt": (matching_text(tmp_path, 0.0, pass_gds=0.02),
+    gm_runs, noise_runs, loop_runs = write_runs(tmp_path, {"tt": (matching_text(tmp_path, 0.0, pass_gds=0.02),
                                                        noise_text((simulated, 100.0, 90.0)))})
-    results, failures = analyse(gm_runs, noise_runs, {"tt": 27}, 150, out=lambda *_: None)
+    results, failures = analyse(gm_runs, noise_runs, loop_runs, {"tt": 27}, 150, out=lambda *_: None)
     assert bool(failures) == fails
     assert results[0].noise_uv == simulated
 
@@ -231,17 +308,18 @@ def test_garbled_noise_fails(tmp_path, text):
 
 
 def test_missing_corner_run_fails(tmp_path):
-    gm_runs, noise_runs = write_runs(tmp_path, {"tt": (matching_text(tmp_path, 0.0), noise_text())})
+    gm_runs, noise_runs, loop_runs = write_runs(tmp_path, {"tt": (matching_text(tmp_path, 0.0), noise_text())})
     with pytest.raises(AnalysisError, match="cannot be read"):
-        analyse(gm_runs, noise_runs, TEMPS, 150, out=lambda *_: None)
+        analyse(gm_runs, noise_runs, loop_runs, TEMPS, 150, out=lambda *_: None)
 
 
 def test_command_line_fails_on_a_missing_run(tmp_path, capsys):
-    gm_runs, noise_runs = write_runs(tmp_path, {"tt": (matching_text(tmp_path, 0.0), noise_text())})
+    gm_runs, noise_runs, loop_runs = write_runs(tmp_path, {"tt": (matching_text(tmp_path, 0.0), noise_text())})
     limits = tmp_path / "limits.toml"
     limits.write_text('[[corner]]\nname = "tt"\ntemp = 27\n[[corner]]\nname = "ss_hot"\ntemp = 85\n'
                       '[[spec]]\nname = "noise"\nmax = 150\n')
-    code = analysis.main(["--gm-runs", str(gm_runs), "--noise-runs", str(noise_runs), "--limits", str(limits)])
+    code = analysis.main(["--gm-runs", str(gm_runs), "--noise-runs", str(noise_runs), "--loop-runs", str(loop_runs),
+                          "--limits", str(limits)])
     assert code == 1
     assert "ss_hot" in capsys.readouterr().err
 

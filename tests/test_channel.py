@@ -125,12 +125,24 @@ def test_gain_string_and_switches():
     for side in "pn":
         top, bottom, inm = f"O{side.upper()}", f"B{side.upper()}", f"INM{side.upper()}"
 
-        # five equal segments from the op amp's output down to the transconductor, C_F across them all
+        # five equal segments from the op amp's output down to the transconductor
         segments = [element(gain, f"Xrf{side}{index}") for index in range(1, 6)]
         nets = [top] + [f"t{side}{index}" for index in range(1, 5)] + [bottom]
         assert [words[1:3] for words in segments] == [[upper, lower] for upper, lower in zip(nets, nets[1:])]
         assert len({params(words)["L"] for words in segments}) == 1
-        assert element(gain, f"Xcf{side}")[1:3] == [bottom, top]
+
+        # C_F split across the groups of segments between taps, top plate first, the bottom plate on the output end
+        # or on the group's lower end; each group's segments times its capacitance (the kit's MiM, W and L grown by
+        # 0.15 um at the nominal corner) are equal, so that the string is a compensated divider
+        plates = {3: [nets[3], top], 4: [nets[3], nets[4]], 5: [nets[4], bottom]}
+        counts = {3: 3, 4: 1, 5: 1}
+        constants = []
+        for setting in (3, 4, 5):
+            capacitor = element(gain, f"Xcf{side}{setting}")
+            assert capacitor[1:3] == plates[setting]
+            w, l = float(params(capacitor)["W"]), float(params(capacitor)["L"])
+            constants.append(counts[setting] * (w + 0.15) * (l + 0.15))
+        assert max(constants) == pytest.approx(min(constants), rel=2e-3)
 
         # the tap of gain setting G is G segments below the output
         for setting in (3, 4, 5):
@@ -144,6 +156,12 @@ def test_gain_string_and_switches():
 def test_short_gain_switch_is_refused():
     with pytest.raises(LayoutError, match="at least 2 um"):
         gain_schematic(replace(GainSizes(), switch=Size(20, 1.5)))
+
+
+@pytest.mark.parametrize("caps", [(17.26, 30), (17.26, 30, 30, 30)], ids=["two", "four"])
+def test_feedback_caps_other_than_one_a_group_are_refused(caps):
+    with pytest.raises(LayoutError, match="one capacitor for each of the 3 groups"):
+        gain_schematic(replace(GainSizes(), feedback_caps=caps))
 
 
 def test_channel_pair_shares_all_but_the_signal_ports():

@@ -130,7 +130,7 @@ def test_the_sides_are_mirror_images(cell):
     reflect = reflection(cell)
     named = {one.name: one for one in cell.instances}
     pairs = [(one, named[SIDE_PART.sub(r"\1n", one.name)]) for one in cell.instances if SIDE_PART.match(one.name)]
-    assert len(pairs) == 7 + 1 + len(GAINS)
+    assert len(pairs) == 7 + 2 * len(GAINS)
     for p, n in pairs:
         # a MiM capacitor is mirrored about its top plate
         key = (lambda one: one.terminals("top")[0]) if p.device == "cap_mim_m3_1" else (lambda one: one.box)
@@ -218,10 +218,22 @@ def test_ports_are_labelled_at_the_edges(cell):
     GainSizes(switch=Size(40, 7.88)),
     GainSizes(switch=Size(26, 20)),
     GainSizes(segment="res_high_po_1p41"),
-    GainSizes(feedback_cap=30),
+    GainSizes(feedback_caps=(30, 30, 30)),
 ])
 def test_sizes_at_the_limits_are_accepted(sizes):
     check(sizes)
+
+
+# the tap of setting 3 rises on metal4 over the two top plates on its net, so the lowest must reach over it
+@pytest.mark.parametrize("lowest, drawn", [(7.37, True), (7.36, False)], ids=["reaches", "short"])
+def test_lowest_top_plate_must_lie_over_its_tap(lowest, drawn):
+    sizes = GainSizes(feedback_caps=(lowest, 30, 30))
+    cache = DeviceCache(ROOT / "build" / "devices")
+    if drawn:
+        gain_layout(sizes, cache)
+    else:
+        with pytest.raises(LayoutError, match="too narrow to lie over its tap"):
+            gain_layout(sizes, cache)
 
 
 @pytest.mark.parametrize("sizes, message", [
@@ -234,7 +246,7 @@ def test_sizes_at_the_limits_are_accepted(sizes):
     (GainSizes(segment="res_high_po_0p69"), "contact heads"),
     (GainSizes(segment="nfet_01v8"), "res_high_po segments"),
     (GainSizes(segment="res_high_po_nokit"), "unknown device"),
-    (GainSizes(feedback_cap=30.01), "largest"),
+    (GainSizes(feedback_caps=(17.26, 30, 30.01)), "largest"),
     (GainSizes(shifter=ShifterSizes(load=Size(1.5, 0.49))), "kit minimum"),
 ])
 def test_sizes_that_cannot_be_drawn_are_refused_before_magic_runs(tmp_path, sizes, message):

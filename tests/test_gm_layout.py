@@ -115,7 +115,10 @@ def test_resistor_row_ends():
     (replace(GmSizes(), strips=4, bias_strips=11, sinks=44, sources=40), "do not split into 5 parts"),
     (replace(GmSizes(), source=replace(GmSizes().source, nf=2)), "one finger"),
     (replace(GmSizes(), bias_cap=replace(GmSizes().bias_cap, nf=2)), "one finger"),
-], ids=["sources-40", "sources-45", "sinks-45", "sinks-44", "source-fingers", "capacitor-fingers"])
+    (replace(GmSizes(), bypass=replace(GmSizes().bypass, m=10)), None),
+    (replace(GmSizes(), bypass=replace(GmSizes().bypass, m=11)), "do not split into two rows"),
+], ids=["sources-40", "sources-45", "sinks-45", "sinks-44", "source-fingers", "capacitor-fingers", "bypass-10",
+        "bypass-11"])
 def test_sizes_the_layout_can_and_cannot_draw(cache, sizes, message):
     if message is None:
         gm_layout(sizes, cache)

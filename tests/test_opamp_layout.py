@@ -1,11 +1,12 @@
 from collections import defaultdict
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from launchcells.magic import DeviceCache, cuts
-from launchcells.opamp import OPAMP_PORTS, OpampSizes, opamp_schematic
+from launchcells.magic import DeviceCache, LayoutError, cuts
+from launchcells.opamp import OPAMP_PORTS, OpampSizes, Size, opamp_schematic
 from launchcells.opamp_layout import opamp_layout
 from test_netlist import read_spice
 
@@ -97,3 +98,20 @@ def test_recorded_cuts_match_the_drawn_gds(cell, kind, number, width, height):
     inside = drawn & db.Region(db.Box(*(round(value * scale) for value in area.as_list())))
 
     assert inside.count() == cuts(kind, area)
+
+
+# top sources of two devices each, common-centroid; three are refused
+
+def test_top_sources_of_two_devices_are_common_centroid():
+    sizes = replace(OpampSizes(), source=Size(12.5, 0.5, 5, m=2))
+    cell = opamp_layout(sizes, DeviceCache(ROOT / "build" / "devices"))
+    row = sorted((one for one in cell.instances if one.name in ("ds1", "m5a", "m6a", "m6b", "m5b", "ds2")),
+                 key=lambda one: one.x)
+    assert [one.name for one in row] == ["ds1", "m5a", "m6a", "m6b", "m5b", "ds2"]
+    centre = lambda names: sum(one.box.cx for one in row if one.name in names) / 2
+    assert centre(("m5a", "m5b")) == pytest.approx(centre(("m6a", "m6b")), abs=5)
+
+
+def test_top_sources_of_three_devices_refused():
+    with pytest.raises(LayoutError, match="one or two devices"):
+        opamp_layout(replace(OpampSizes(), source=Size(12.5, 0.5, 3, m=3)), DeviceCache(ROOT / "build" / "devices"))

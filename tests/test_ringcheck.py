@@ -363,7 +363,7 @@ def test_corner_cut_left_out_is_caught(tmp_path, capsys):
 # a well ring for each supply; the sink's reference well besides; a ring for each pair of the op amp's rows
 # and one around its capacitors; the bias's outer ring, n-channel ring and well ring
 RINGS = {name: 4 for name in CELLS if name.startswith("lc_level_shifter")} | {"lc_sensor_sink": 5, "lc_opamp": 6, "lc_bias": 3,
-                                                                              "lc_gm": 6, "lc_protect": 1, "lc_gain": 14}
+                                                                              "lc_gm": 8, "lc_protect": 1, "lc_gain": 14}
 
 
 # these read what make built, so make unit runs make first

@@ -30,7 +30,7 @@ foreach level 0.3 0.5
       let current = @m.xdut.{$device}.msky130_fd_pr__pfet_01v8[id]
       echo "$device $&current" >> currents.txt
     end
-    foreach device xmbp xmma xmmb xmpa xmpb
+    foreach device xmbp xmma xmmb xmpa xmpb xmci
       let current = @m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[id]
       echo "$device $&current" >> currents.txt
     end

@@ -22,7 +22,7 @@ Each cell is a Python function of its sizes. It returns a placed layout, which l
 | lc_protect | two nfet_g5v0d10v5 pass gates of 60 µm for each input in one thick-oxide region and a thin-oxide bleeder on each inner node, the two inputs mirrored, in one closed p+ tap ring | VIN, VOFF, VIN_I, VOFF_I, AVDD, VSS |
 | lc_gain | both amplifiers' tapped R_F strings with Kelvin taps and C_F, the six gain switches and the three level shifters on the axis, the two sides mirrored, in fourteen closed rings | OP, ON, BP, BN, INMP, INMN, G3, G4, G5, DVDD, VDDIO, VSS |
 
-launchcells/cells.py names every cell that `make` builds: the defaults above and, for each primitive, cells at the edges of its accepted sizes, which signoff/primitives.toml signs off with the defaults. A size that a primitive cannot draw clean, or that the kit's models do not cover, is refused before Magic runs. doc/primitives.rst describes each primitive, its sizes, their accepted ranges and its characterised figures. The op amp (lc_opamp) and the bias (lc_bias) are written by launchcells/opamp.py and launchcells/bias.py, laid out by launchcells/opamp_layout.py (with the rows and channels of launchcells/floorplan.py) and launchcells/bias_layout.py, held to DRC, LVS and extraction by signoff/channel.toml, and characterised by its opamp_step, opamp_noise, opamp_op, opamp_split, bias_startup and bias_startup_removed benches, as doc/opamp_bias.rst describes. The sensor-bias sink and the level shifter are signed off by signoff/sensor_bias.toml, as doc/sensor_bias.rst describes, with shifter cells at the edges of its accepted sizes and at six sizes of a random draw. The transconductor (lc_gm), the input protection (lc_protect) and the gain network (lc_gain) are written by launchcells/gm.py, launchcells/protect.py and launchcells/gain.py, laid out by launchcells/gm_layout.py, launchcells/protect_layout.py and launchcells/gain_layout.py, and held to DRC, LVS and extraction by signoff/channel.toml, which characterises them with its gm_alone, gm_noise and gain_string benches. The channel (lc_channel) and the two-channel cell (lc_channel_pair) exist as schematics, written by launchcells/channel.py, and `signoff run signoff/channel.toml` holds each row of the specification to the channel's schematic with the ac, dc, noise, stress, settle and startup benches and plants the two faults of tests/faults in a copy, as doc/channel.rst describes. signoff/pending lists every part of the specification that is not built or not met.
+launchcells/cells.py names every cell that `make` builds: the defaults above and, for each primitive, cells at the edges of its accepted sizes, which signoff/primitives.toml signs off with the defaults. A size that a primitive cannot draw clean, or that the kit's models do not cover, is refused before Magic runs. doc/primitives.rst describes each primitive, its sizes, their accepted ranges and its characterised figures. The op amp (lc_opamp) and the bias (lc_bias) are written by launchcells/opamp.py and launchcells/bias.py, laid out by launchcells/opamp_layout.py (with the rows and channels of launchcells/floorplan.py) and launchcells/bias_layout.py, held to DRC, LVS and extraction by signoff/channel.toml, and characterised by its opamp_step, opamp_noise, opamp_op, opamp_split, bias_startup and bias_startup_removed benches, as doc/opamp_bias.rst describes. The loop bench measures both op amps' loops in place in the channel, broken behind the gain switches, on the schematics or on the drawn stages' extractions. The sensor-bias sink and the level shifter are signed off by signoff/sensor_bias.toml, as doc/sensor_bias.rst describes, with shifter cells at the edges of its accepted sizes and at six sizes of a random draw. The transconductor (lc_gm), the input protection (lc_protect) and the gain network (lc_gain) are written by launchcells/gm.py, launchcells/protect.py and launchcells/gain.py, laid out by launchcells/gm_layout.py, launchcells/protect_layout.py and launchcells/gain_layout.py, and held to DRC, LVS and extraction by signoff/channel.toml, which characterises them with its gm_alone, gm_noise and gain_string benches. The channel (lc_channel) and the two-channel cell (lc_channel_pair) exist as schematics, written by launchcells/channel.py, and `signoff run signoff/channel.toml` holds each row of the specification to the channel's schematic with the ac, dc, noise, stress, settle and startup benches and plants the two faults of tests/faults in a copy, as doc/channel.rst describes. signoff/pending lists every part of the specification that is not built or not met.
 
 ## Tools
 
@@ -44,7 +44,7 @@ A configuration is signed off only where the last line of `signoff run signoff/N
     make
     make test
 
-`make` builds every layout into build/gds and every netlist into netlists, and writes build/nodeset/lc_channel.spice and build/nodeset/lc_opamp.spice, the starting points of the operating points of the channel's and the op amp's benches, from operating points of their schematics. `make test` runs the unit tests, the own checks and `signoff run` on each configuration in signoff/, whole, and fails when any of them fails. .ci/run installs what is missing, runs both commands with the time of each step and prints signoff/pending.
+`make` builds every layout into build/gds and every netlist into netlists, and writes build/nodeset/lc_channel.spice, build/nodeset/lc_opamp.spice and build/nodeset/lc_gm.spice, the starting points of the operating points of the channel's, the op amp's and the transconductor's benches, from operating points of their schematics. `make test` runs the unit tests, the own checks and `signoff run` on each configuration in signoff/, whole, and fails when any of them fails. .ci/run installs what is missing, runs both commands with the time of each step and prints signoff/pending.
 
 The own checks can also be run alone:
 
@@ -53,7 +53,7 @@ The own checks can also be run alone:
 | `make rings` | every guard ring is one closed loop of tap, contacts, local interconnect and metal1, and every device lies inside a ring |
 | `make density` | no res_high_po segment of the resistor array carries more than 100 µA per µm of width at 5 mA, and every wire and contact array of a net above 1 mA in lc_sensor_sink, lc_opamp, lc_bias and lc_gm holds the kit's DC current density for the current that it carries |
 | `make deviceless` | the ring cells extract to their one port net and no device, where signoff's LVS can't judge them |
-| `make analysis` | the hand analysis of gain from the channel schematic's operating point agrees with the simulated gain within 5 % at every corner, input level and gain setting, the noise with the pass gates' 4kT/g_ds added holds the noise row, and the hand G_m of the transconductor with its extracted R_D path's wiring agrees with the extracted transconductor's G_m within 5 % at every corner and input level |
+| `make analysis` | the hand analysis of gain from the channel schematic's operating point, with the op amps' loop gain in place at 100 kHz from the loop bench, agrees with the simulated gain within 5 % at every corner, input level and gain setting, that loop gain is at least 40 dB, the noise with the pass gates' 4kT/g_ds added holds the noise row, and the hand G_m of the transconductor with its extracted R_D path's wiring agrees with the extracted transconductor's G_m within 5 % at every corner and input level |
 
 `make mixed` writes build/mixed/lc_channel.spice, the channel's schematic with the drawn stages replaced by their extractions from `signoff extract`, and build/mixed/channel.toml, which runs the channel's benches on it with `signoff sim build/mixed/channel.toml BENCH --schematic`. `make mixed MIXED_CELLS=lc_protect` replaces only the named cells. This is characterisation, and no row holds it.
 
