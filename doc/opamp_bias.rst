@@ -868,8 +868,8 @@ least 50 mV out of triode at every corner and input level, the op-amp step fast 
 10 ns once extracted with phase margins of at least 60°, and every row of the channel met. A first
 study tried three sets of sizes on the schematic only. Each ran at the five corners with ``signoff sim
 signoff/channel.toml BENCH --schematic --samples 0`` in a scratch clone, beside scratch benches that
-print each device's V_DS and V_DSAT, which are not kept. None is adopted, and lc_opamp keeps its first
-sizes.
+print each device's V_DS and V_DSAT, which are not kept. None was adopted
+as it stood. The kept sizes came from the second study (section Second design: kept sizes).
 
 .. list-table:: Sizes changed from the first design (W µm, L µm, fingers)
    :header-rows: 1
@@ -1147,6 +1147,337 @@ V_DS − V_DSAT. It is not kept. The attempts went in this order:
   least 41.8 dB, and Xcc2 of 27.5 µm kept the in-place margin. Cascodes of 0.25 µm with NMOS cascodes
   of 0.5 µm gave 39.0 dB and slowed the step.
 
+The two rounds are listed below with the worst figure of the five corners. Round one started from the
+first design's sizes, and round two from round one's sizes with the sink of b22. The full tables of each attempt were kept
+in the scratch clones, not in the repository.
+
+.. list-table:: Second study, round one: worst of the five corners on the schematic
+   :header-rows: 1
+
+   * - Attempt
+     - From
+     - Change
+     - Tail ratio, greatest
+     - Least margin, mV
+     - Step at tt and ss_hot, ns
+     - Least pm, degrees
+     - Loop gain at 10 kHz, least, dB
+     - Outcome
+   * - b1
+     - first design
+     - tail 12/1/8, source 12.5/0.5/8, branch devices widened
+     - 0.880
+     - −37 MFN
+     - 6.22, 10.62
+     - 61.8
+     - 37.7
+     - MFN in triode
+   * - b2
+     - b1
+     - bias branches at 30 µA, floating devices at the replicas' density
+     - 0.765
+     - −91 M8
+     - 8.22, 10.93
+     - 54.9
+     - 36.9
+     - M8 in triode at fs
+   * - b3
+     - b2
+     - out_p 6, pcascode 12.5/0.15/8, bias_pcascode 2.5, bias_ncascode 1/1
+     - 0.776
+     - 32 M8
+     - 8.36, 10.99
+     - 55.8
+     - 35.1
+     - M8 32 mV at fs
+   * - b4
+     - b3
+     - out_p 5, tail 12/0.7/8
+     - 0.780
+     - 56 M8
+     - 8.45, 11.08
+     - 54.4
+     - 34.1
+     - phase margin 54.4°
+   * - b5
+     - b4
+     - cc1 10 µm, cc2 26 µm
+     - 0.780
+     - 56 M8
+     - 7.10, 10.02
+     - 66.4
+     - 34.1
+     - every row met; channel 18.4 ns (sf, setting 5)
+   * - b6a
+     - b5
+     - bias_p 2.2
+     - 0.751
+     - 48 M6
+     - 7.27, 10.11
+     - 66.8
+     - 33.6
+     - M6 48 mV at ss_hot
+   * - b6b
+     - b5
+     - tail 11/0.7/8
+     - 0.716
+     - 52 M8
+     - 7.37, 10.12
+     - 68.0
+     - 33.6
+     - channel 22.2 ns (ss_hot, setting 5)
+   * - b7
+     - b5
+     - out_p 4.5, cc1 12 µm, cc2 24 µm
+     - 0.751
+     - 50 M6
+     - 6.95, 9.81
+     - 61.2
+     - 32.6
+     - channel 21.0 ns (ss_hot, setting 5)
+   * - b8
+     - b7
+     - bias_pcascode 2.3, cc1 10 µm, cc2 26 µm
+     - 0.749
+     - 55 M8
+     - 7.19, 9.91
+     - 64.8
+     - 32.8
+     - channel 22.3 ns (ss_hot, setting 5)
+   * - b9
+     - b8
+     - out_p 5
+     - 0.749
+     - 41 M8
+     - 7.27, 10.12
+     - 66.7
+     - 33.8
+     - M8 41 mV at fs
+   * - b10
+     - b9
+     - source 12.5/0.5/5, two devices each
+     - 0.729
+     - 38 M8
+     - 7.25, 10.10
+     - 66.4
+     - 34.1
+     - M8 38 mV at fs
+   * - b11
+     - b10
+     - bias_pcascode 3
+     - 0.735
+     - 46 M6
+     - 7.24, 10.07
+     - 66.6
+     - 33.5
+     - M6 46 mV at ss_hot
+   * - b12
+     - b10
+     - bias_pcascode 2.75
+     - 0.733
+     - 56 M6
+     - 7.25, 10.09
+     - 66.5
+     - 33.7
+     - every row met; channel 18.3 ns (sf, setting 5)
+   * - b13
+     - b12
+     - ncascode 12.5/0.25/2
+     - 0.733
+     - 56 M6
+     - 7.84, 10.85
+     - 67.7
+     - 33.4
+     - fewer n-channel fingers; step slower
+   * - b16
+     - b12
+     - float_p 10.5/0.35/2, float_n 7.5/0.25/2
+     - 0.733
+     - 56 M6
+     - 7.14, 10.01
+     - 66.3
+     - 33.8
+     - loss of Xcc2 no longer fails the channel (13.0 ns at tt)
+   * - b17
+     - b16
+     - cc1 6 µm
+     - 0.733
+     - 56 M6
+     - 7.25, 10.32
+     - 66.4
+     - 33.8
+     - extracted 10.2 to 13.6 ns, pm_cm 58.7° (sf)
+   * - b18
+     - b17
+     - cc2 28 µm
+     - 0.733
+     - 56 M6
+     - 7.49, 10.29
+     - 70.8
+     - 33.8
+     - channel 21.7 ns (ss_hot, setting 5)
+   * - b19
+     - b18
+     - tail 12.5/0.7/8
+     - 0.739
+     - 51 M6
+     - 7.49, 10.31
+     - 70.4
+     - 33.6
+     - extracted 10.9 to 14.6 ns
+   * - b20
+     - b17
+     - sink 9.1/0.35/4
+     - 0.733
+     - 56 M6
+     - 7.66, 10.50
+     - 67.9
+     - 33.6
+     - extracted 10.5 ns (tt); 7,589 VSS resistors
+   * - b21
+     - b17
+     - sink 6.5/0.25/4
+     - 0.734
+     - 51 M7
+     - 7.86, 10.59
+     - 69.2
+     - 33.4
+     - extracted 7.6 to 13.4 ns; 6,134 VSS resistors
+   * - b22
+     - b21
+     - sink 10.4/0.3/3
+     - 0.734
+     - 56 M6
+     - 7.78, 10.56
+     - 68.5
+     - 33.5
+     - extracted 7.6 to 13.4 ns, pm_cm 59.95° (sf)
+   * - b23
+     - b22
+     - cc2 27 µm
+     - 0.734
+     - 56 M6
+     - 7.83, 10.54
+     - 70.7
+     - 33.5
+     - extracted 8.0 to 14.0 ns; loop gain about 34 dB
+
+.. list-table:: Second study, round two, from b23 at first: worst of the five corners on the schematic, in-place figures with C_F across the whole string
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Loop gain in place at 100 kHz, least, dB
+     - In-place margin, least, degrees
+     - Tail ratio, greatest
+     - Least margin, mV
+     - Step at tt and ss_hot, ns
+     - Outcome
+   * - c1
+     - PMOS cascodes 12.5/0.3/8
+     - 31.7
+     - 63.6
+     - 1.015
+     - −86, M6
+     - 10.98, 11.87
+     - M5 and M6 in triode
+   * - c2
+     - and bias_pcascode 2.75/0.5
+     - 41.1
+     - 53.9
+     - 0.744
+     - 33, M5
+     - 7.77, 10.49
+     - margins
+   * - c3
+     - cascodes at 0.25 µm, NMOS cascodes at 0.5 µm
+     - 39.0
+     - 52.3
+     - 0.745
+     - 26, M5
+     - 9.02, 11.31
+     - slower, margins
+   * - c4
+     - c2 with top sources 20 µm wide
+     - 40.7
+     - 52.9
+     - 0.700
+     - 51, M8
+     - 7.74, 10.49
+     - refused by the latch-up reach
+   * - c5
+     - c4 with MB4 narrower
+     - 39.4
+     - 52.8
+     - 0.697
+     - 35, M8
+     - 7.75, 10.51
+     - margins
+   * - c6
+     - c4 with MB4 wider
+     - 41.3
+     - 53.1
+     - 0.703
+     - 52, M5
+     - 7.73, 10.47
+     - in-place margin
+   * - c7
+     - c6 with cc2 30 µm
+     - 41.3
+     - 59.9
+     - 0.703
+     - 52
+     - 8.38, 11.03
+     - step too slow
+   * - c8
+     - c6 with cc2 28 µm
+     - 41.3
+     - 55.7
+     - 0.703
+     - 52
+     - 7.85, 10.51
+     - refused by the latch-up reach
+   * - c9
+     - top sources 13/0.4, bias_p narrower
+     - 42.4
+     - 57.1
+     - 0.801
+     - 59
+     - 7.90, 10.63
+     - tail ratio
+   * - c10
+     - c9 with bias_p 2.7
+     - 40.8
+     - 56.7
+     - 0.763
+     - 50
+     - 7.95, 10.65
+     - no margin on saturation
+   * - c11
+     - c9 with bias_p 2.8
+     - 41.8
+     - 56.9
+     - 0.786
+     - 56
+     - 7.92, 10.64
+     - channel 18.7 ns
+   * - c12
+     - c11 with cc2 27 µm
+     - 41.8
+     - 54.2
+     - 0.786
+     - 56
+     - 7.80, 10.58
+     - in-place margin
+   * - c13
+     - c11 with cc2 27.5 µm
+     - 41.8
+     - 55.6
+     - 0.786
+     - 56, M5
+     - 7.84, 10.59
+     - kept
+
 .. list-table:: Kept sizes on the schematic (``signoff sim signoff/channel.toml BENCH --schematic --samples 0``)
    :header-rows: 1
 
@@ -1257,6 +1588,17 @@ IBIAS capacitor settled in the mixed netlist in 16.9 to 24.8 ns at tt, 20.2 to 2
 these figures, and the settling of the mixed netlist stays open for the channel's layout step, which
 must find where the extractions spend the time.
 
+Each missed budget has at least three recorded attempts. The extracted step was drawn and run for
+attempt 1 of the first study (8.7 to 12.6 ns), b17 (10.2 to 13.6 ns), b19 to b23 (best b21 and b22,
+7.6 to 13.4 ns) and the kept sizes (10.6 to 14.2 ns). At ss_hot no op amp can meet 10 ns on this
+bench: an ideal op amp in a scratch copy settles in 10.76 ns there, set by the bench's R_F·C_F. The
+faster drawings keep 0.15 µm PMOS cascodes, whose loop gain in place is about 34 dB against the 40 dB
+that the hand analysis needs, so the kept sizes trade about 1 to 3 ns of extracted step for the loop
+gain. The margin in place on the extractions was run with the first op amp and C_F across the whole
+string (39.2° least at tt), with the first op amp and the divider (42.6°, ff_cold) and with the kept
+sizes and the divider (51.5°, ff_cold). The mixed netlist was run with the first design (16.9 to
+28.8 ns at tt, ss_hot and fs), b23 (18.6 to 30.1 ns) and the kept sizes (14.8 to 30.2 ns).
+
 The extracted lc_opamp holds 8,168 resistors, 5,733 of them on VSS among 243 nodes and 1,680 on AVDD
 among 197, against 8,517, 5,873 on 252 and 1,875 on 223 for the first design, so its supply networks
 are no larger. It draws 145 MOS gates, against 153.
@@ -1267,7 +1609,7 @@ Split compensation and the dropped-capacitor fault
 The two capacitors do not act alike. Xcc2 closes the compensating loop around the NMOS output
 device, which has the larger transconductance (about 5 mS against 3 mS for the PMOS at tt), through
 the NMOS cascode into gn. Xcc1 acts through the PMOS cascode on gp, and gp reaches gn only through
-the floating class-AB control, a path of a few kΩ at the branch current of 49 µA. This explanation is
+the floating class-AB control, a path of a few kΩ at the first design's branch current of 49 µA. This explanation is
 reasoned from the operating point and the runs below, and no run separates the two paths. Without
 Xcc2 the loop rings or oscillates. Without Xcc1 the NMOS path keeps the loop stable, and it settles
 at most 0.4 ns later than the intact op amp at ss_hot and sf and faster at the other corners.
