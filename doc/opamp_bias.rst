@@ -228,7 +228,8 @@ lies within the latch-up reach of the ring's taps. From the bottom up the pairs 
 
 Matched devices stand in rows with a dummy at each end. The input pair is drawn as M1, M2, M2, M1 in
 units of two fingers, common-centroid about the row's middle, and the cascodes M11, M12 and M7, M8
-likewise. The sources, the mirror and the two halves of the tail stand side by side. The replica
+likewise. Each top source is two devices, drawn as M5, M6, M6, M5 about the row's middle. The mirror
+and the two halves of the tail stand side by side. The replica
 stacks stand beside the output devices that they copy. Each dummy is covered whole in metal1 and tied
 to its row's rail.
 
@@ -246,7 +247,8 @@ row, in a p+ ring of their own, which is tied in metal1 to the ring of those row
 reach OUT through metal3 and their top plates reach fb and sb through metal5, so that the links cross
 no track.
 
-The layout of the second design is 91.7 µm by 222.0 µm, and signoff gives its area as 20,356 µm² (14,899 µm² for the first design). OUT, IBIAS, PD, AVDD and
+The layout of the second design is 91.7 µm by 222.0 µm, and signoff gives its area as 20,356 µm²
+(14,899 µm² for the first design). OUT, IBIAS, PD, AVDD and
 VSS are labelled on metal4 at the top ends of their jumpers, and INP and INM on metal3 at the right
 ends of their tracks. The inner nets fb, sb, gp, gn, vbn and tail are labelled, so that a bench can
 probe them on the extracted netlist. ``make rings`` finds six closed rings with every transistor and
