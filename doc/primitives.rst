@@ -420,8 +420,8 @@ The limits on device sizes hold for every primitive that draws the device.
      - kit minimum; generators' grid
    * - transistor l
      - 0.15 µm (nfet_01v8, pfet_01v8), 0.35 µm (pfet_01v8_lvt) or 0.5 µm (nfet_g5v0d10v5,
-       pfet_g5v0d10v5) up to 20.2 µm, on the 0.01 µm grid
-     - kit minimum; the continuous model library that the benches load has no bin beyond 20.2 µm
+       pfet_g5v0d10v5) up to 20.19 µm, on the 0.01 µm grid
+     - kit minimum; the last bin of the continuous model library that the benches load ends below 20.2 µm
    * - transistor w·nf
      - 100 µm or less
      - the kit's ngspice model library has no bin beyond 100 µm of total width
@@ -557,7 +557,7 @@ Magic drew for it.
      - w = 3.5, l = 0.15, nf = 1, res_high_po_0p35, resistor_l = 0.51
      - narrowest and shortest finger, one finger, shortest R_D
    * - lc_pair_long
-     - w = 4, l = 20.2, nf = 1, res_high_po_5p73, resistor_l = 40
+     - w = 4, l = 20.19, nf = 1, res_high_po_5p73, resistor_l = 40
      - longest L
    * - lc_pair_lvt
      - pfet_01v8_lvt, w = 5, l = 0.35, nf = 2

@@ -185,7 +185,8 @@ writer and the layout accept every size that the kit and its models accept, and 
 a message that names the limit:
 
 * W of at least 0.42 µm, the kit's least thick-oxide width.
-* L from 0.5 µm, the kit's least thick-oxide length, to 20.2 µm, where the models end.
+* L from 0.5 µm, the kit's least thick-oxide length, to 20.19 µm, because the continuous model library's last
+  bin ends below 20.2 µm.
 * A total width W·nf of at most 100 µm, where the models end.
 * Each size on the generator's 0.01 µm grid.
 
@@ -214,9 +215,9 @@ shifter. Signoff holds them to DRC and LVS, and the benches run on the default s
      - MN1 and MN2 (100, 0.5, 1), the widest total width
      - 25.9 by 124.6
    * - lc_level_shifter_wide
-     - MI2 (26.39, 20.2, 2), MN1 and MN2 (26.51, 20.2, 3), the widest fingers that the taps reach
+     - MI2 (26.39, 20.19, 2), MN1 and MN2 (26.51, 20.19, 3), the widest fingers that the taps reach
        across devices of the longest L
-     - 136.9 by 74.5
+     - 136.8 by 74.5
 
 The six cells lc_level_shifter_draw_1 to lc_level_shifter_draw_6 hold sizes from a random draw with
 W from 0.42 to 20 µm, L from 0.5 to 1.5 µm and up to four fingers. Each of them was drawn with DRC

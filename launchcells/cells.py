@@ -87,7 +87,7 @@ CELLS = {
     "lc_mim_array_large": mim_array_cell(MimArraySizes(w=30, l=30, rows=1, columns=3, a_units=1)),
     "lc_ring_p_small": ring_cell("p", RingSizes(width=0.27, height=0.52)),
     "lc_ring_n_small": ring_cell("n", RingSizes(width=0.27, height=0.52)),
-    "lc_pair_long": pair_cell(PairSizes(w=4, l=20.2, nf=1, resistor="res_high_po_5p73", resistor_l=40)),
+    "lc_pair_long": pair_cell(PairSizes(w=4, l=20.19, nf=1, resistor="res_high_po_5p73", resistor_l=40)),
     "lc_pair_lvt": pair_cell(PairSizes(device="pfet_01v8_lvt", w=5, l=0.35, nf=2)),
     "lc_mim_array_smallest": mim_array_cell(MimArraySizes(w=2, l=2, rows=2, columns=2, a_units=2)),
     "lc_mim_array_narrow_tall": mim_array_cell(MimArraySizes(w=2, l=30, rows=2, columns=3, a_units=2)),
@@ -104,8 +104,8 @@ CELLS = {
     "lc_level_shifter_fingers": shifter_cell(ShifterSizes(inverter_n=Size(0.42, 0.5, 2), inverter_p=Size(0.42, 0.5, 3),
                                                           pulldown=Size(0.42, 0.5, 4), load=Size(0.42, 0.5, 2))),
     "lc_level_shifter_tall": shifter_cell(ShifterSizes(pulldown=Size(100, 0.5, 1))),
-    "lc_level_shifter_wide": shifter_cell(ShifterSizes(inverter_p=Size(26.39, 20.2, 2),
-                                                       pulldown=Size(26.51, 20.2, 3))),
+    "lc_level_shifter_wide": shifter_cell(ShifterSizes(inverter_p=Size(26.39, 20.19, 2),
+                                                       pulldown=Size(26.51, 20.19, 3))),
 
     # sizes of a random draw that were drawn with errors before each finger was wired
     "lc_level_shifter_draw_1": shifter_cell(ShifterSizes(Size(3.6, 0.82, 3), Size(7.49, 1.44, 1),

@@ -134,9 +134,10 @@ class Device:
 
 _RESISTOR_WIDTHS = {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41, "2p85": 2.85, "5p73": 5.73}
 
-# The transistor models are binned on L and on the total width W·nf. The continuous library that the
-# benches load stops at L = 20.2 um, and the kit's ngspice library at a total width of 100 um.
-MODEL_LMAX = 20.2
+# The transistor models are binned on L and on the total width W·nf. The last L bin of the continuous
+# library that the benches load ends below 20.2 um, and the kit's ngspice library stops at a total width
+# of 100 um.
+MODEL_LMAX = 20.19
 MODEL_WMAX = 100.0
 
 DEVICES = {

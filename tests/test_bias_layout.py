@@ -156,7 +156,7 @@ def test_fingers_too_narrow_for_the_buses_are_refused():
     (BiasSizes(gm_units=2.5), "gm_units must be a whole number"),
     (BiasSizes(resistor="nfet_01v8"), "RS must be a res_high_po segment"),
     (BiasSizes(resistor="res_high_po_nokit"), "unknown device"),
-    (BiasSizes(startup_pullup=Size(0.42, 20.21)), "above the 20.2 um"),
+    (BiasSizes(startup_pullup=Size(0.42, 20.2)), "above the 20.19 um"),
 ])
 def test_sizes_that_cannot_be_drawn_are_refused(sizes, message):
     with pytest.raises(LayoutError, match=message):

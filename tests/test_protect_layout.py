@@ -166,7 +166,7 @@ def test_pass_gate_limits(accepted, refused, message):
 @pytest.mark.parametrize("accepted, refused, message", [
     (Size(0.5, 20, nf=1), Size(0.5, 20, nf=2), "one device of one finger"),
     (Size(0.5, 20, m=1), Size(0.5, 20, m=2), "one device of one finger"),
-    (Size(0.5, 20.2), Size(0.5, 20.21), "above the 20.2 um"),
+    (Size(0.5, 20.19), Size(0.5, 20.2), "above the 20.19 um"),
     (Size(0.42, 20), Size(0.41, 20), "below the kit minimum"),
     (Size(0.5, 20, device="nfet_01v8"), Size(0.5, 20, device="nfet_g5v0d10v5"), "thin-oxide"),
 ], ids=["fingers", "devices", "length", "width", "oxide"])

@@ -73,7 +73,7 @@ CROWDED = ShifterSizes(Size(2.32, 1.1, 2), Size(4.31, 1.19, 1), Size(12.75, 0.81
 @pytest.mark.parametrize("layout, schematic, sizes", [
     (shifter_layout, shifter_schematic, ShifterSizes()),
     (shifter_layout, shifter_schematic, FINGERS),
-    (shifter_layout, shifter_schematic, ShifterSizes(pulldown=Size(26.51, 20.2, 3))),
+    (shifter_layout, shifter_schematic, ShifterSizes(pulldown=Size(26.51, 20.19, 3))),
     (sink_layout, sink_schematic, SinkSizes()),
     (sink_layout, sink_schematic, SinkSizes(shifter=FINGERS)),
 ])

@@ -111,7 +111,7 @@ def test_one_grid_step_off_is_refused(device_name, sizes):
 @pytest.mark.parametrize("device_name, sizes", [
     ("nfet_g5v0d10v5", {"w": 10, "l": 0.5, "nf": 10}),
     ("nfet_g5v0d10v5", {"w": 60, "l": 0.5, "nf": 1}),
-    ("pfet_01v8", {"w": 100, "l": 20.2, "nf": 1}),
+    ("pfet_01v8", {"w": 100, "l": 20.19, "nf": 1}),
 ])
 def test_sizes_inside_the_models_are_accepted(device_name, sizes):
     assert generator_params(device_name, **sizes)["l"] == f"{sizes['l']:g}"
@@ -121,7 +121,7 @@ def test_sizes_inside_the_models_are_accepted(device_name, sizes):
     ("nfet_g5v0d10v5", {"w": 10.1, "l": 0.5, "nf": 10}, "the total width w·nf = 101 um is above the 100 um"),
     ("nfet_g5v0d10v5", {"w": 10, "l": 0.5, "nf": 12}, "the total width w·nf = 120 um is above the 100 um"),
     ("nfet_g5v0d10v5", {"w": 100.01, "l": 0.5, "nf": 1}, "the total width w·nf = 100.01 um is above the 100 um"),
-    ("pfet_01v8", {"w": 5, "l": 20.21, "nf": 1}, "l = 20.21 um is above the 20.2 um"),
+    ("pfet_01v8", {"w": 5, "l": 20.2, "nf": 1}, "l = 20.2 um is above the 20.19 um"),
 ])
 def test_sizes_past_the_models_are_refused(device_name, sizes, message):
     with pytest.raises(LayoutError, match=re.escape(f"{device_name}: {message}")):
@@ -253,8 +253,8 @@ def test_fingers_past_the_taps_reach_are_refused(cache, layout, schematic, insid
      "nfet_g5v0d10v5: w = 0.41 um is below the kit minimum of 0.42 um"),
     (ShifterSizes(load=Size(1.5, 0.5, 2)), ShifterSizes(load=Size(1.5, 0.49, 2)),
      "pfet_g5v0d10v5: l = 0.49 um is below the kit minimum of 0.5 um"),
-    (ShifterSizes(inverter_n=Size(1, 20.2, 2)), ShifterSizes(inverter_n=Size(1, 20.21, 2)),
-     "nfet_g5v0d10v5: l = 20.21 um is above the 20.2 um that the kit's models cover"),
+    (ShifterSizes(inverter_n=Size(1, 20.19, 2)), ShifterSizes(inverter_n=Size(1, 20.2, 2)),
+     "nfet_g5v0d10v5: l = 20.2 um is above the 20.19 um that the kit's models cover"),
     (ShifterSizes(pulldown=Size(100, 0.5, 1)), ShifterSizes(pulldown=Size(100.01, 0.5, 1)),
      "the total width w·nf = 100.01 um is above the 100 um"),
     (ShifterSizes(pulldown=Size(25, 0.5, 4)), ShifterSizes(pulldown=Size(25.01, 0.5, 4)),
@@ -266,10 +266,10 @@ def test_shifter_limits(cache, inside, past, message):
 
 
 @pytest.mark.parametrize("inside, past, device", [
-    (ShifterSizes(pulldown=Size(26.51, 20.2, 3)), ShifterSizes(pulldown=Size(26.52, 20.2, 3)), "smn1"),
-    (ShifterSizes(inverter_n=Size(26.51, 20.2, 3)), ShifterSizes(inverter_n=Size(26.52, 20.2, 3)), "smi1"),
-    (ShifterSizes(inverter_p=Size(26.39, 20.2, 2)), ShifterSizes(inverter_p=Size(26.4, 20.2, 2)), "smi2"),
-    (ShifterSizes(load=Size(26.39, 20.2, 2)), ShifterSizes(load=Size(26.4, 20.2, 2)), "smp1"),
+    (ShifterSizes(pulldown=Size(26.51, 20.19, 3)), ShifterSizes(pulldown=Size(26.52, 20.19, 3)), "smn1"),
+    (ShifterSizes(inverter_n=Size(26.51, 20.19, 3)), ShifterSizes(inverter_n=Size(26.52, 20.19, 3)), "smi1"),
+    (ShifterSizes(inverter_p=Size(26.39, 20.19, 2)), ShifterSizes(inverter_p=Size(26.4, 20.19, 2)), "smi2"),
+    (ShifterSizes(load=Size(26.39, 20.19, 2)), ShifterSizes(load=Size(26.4, 20.19, 2)), "smp1"),
 ])
 def test_shifter_fingers_past_the_taps_reach_are_refused(cache, inside, past, device):
     agree(*both(shifter_layout, shifter_schematic, inside, cache))
