@@ -136,7 +136,8 @@ _RESISTOR_WIDTHS = {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41, "2p85": 2.85, "5p7
 
 # The transistor models are binned on L and on the total width W·nf. The last L bin of the continuous
 # library that the benches load ends below 20.2 um, and the kit's ngspice library stops at a total width
-# of 100 um.
+# of 100 um. Plain ngspice still finds a bin at exactly 20.2 um, but under signoff's ngbehavior=hsa it
+# finds none, so a probe of this limit must run with that setting.
 MODEL_LMAX = 20.19
 MODEL_WMAX = 100.0
 
